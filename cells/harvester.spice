@@ -1,0 +1,56 @@
+* unaided-press: the harvester macro, top level (not a leaf: it joins the blocks of cells/).
+*
+* A gate cross-coupled rectifier (rect) feeds a three-switch buck-boost (pstage, driven by drv) run in
+* DCM by a 1 MHz relaxation oscillator (osc), so the transducer sees Rin = 2L/(D^2 Tsw) whatever
+* storage does. bias gives currents and a flat VREF; pgood cuts the direct charging path (dpath) and
+* starts the oscillator once storage is up. The inductor (100 uH, Q = 20 at 1 MHz) and the storage
+* capacitor are off-chip. Block ports and contracts: docs/interfaces.md.
+*
+* Macro ports: PZP PZN (transducer), LX1 LX2 (inductor), VSTOR (storage, the only supply), VSS,
+* PD (in, active high), DUTY (in, 0 = 20 %, 1 = 30 %), PG (out, power good).
+*
+* harvester_core gives each block's storage pin a port of its own, so that a bench can book each
+* block's share of the control current (design review R10); harvester ties them together. The
+* connectivity exists once, here.
+
+.include rect.spice
+.include pstage.spice
+.include drv.spice
+.include osc.spice
+.include bias.spice
+.include pgood.spice
+.include dpath.spice
+
+.subckt harvester_core PZP PZN LX1 LX2 VS_PS VS_DRV VS_OSC VS_BIAS VS_PG VS_DP VSS PD DUTY PG
+Xrect  PZP PZN VRECT VSS rect
+Xps    VRECT LX1 LX2 VS_PS GHS GLS1 GLS2 VSS pstage
+Xdrv   CLK EN VS_DRV VRECT VHI GHS GLS1 GLS2 IBD VSS drv
+Xosc   VS_OSC VSS IBO EN DUTY CLK osc
+Xbias  VS_BIAS VSS PD PDH IBO IBD IBP VREF RDY bias
+Xpg    VS_PG VSS IBP VREF RDY PDH PG OV EN CUT pgood
+Xdp    VRECT VS_DP VHI CUT VSS dpath
+
+* Estimated wire loads (routing, not devices): the kit's cparasitic, which follows the corner's
+* parasitic-capacitance tolerance. Metal2 at about 0.15 fF/um over the route lengths of a first
+* floorplan (core 200 x 250 um beside the timing capacitor); they go when a block is drawn.
+Cw_vrect  VRECT VSS cparasitic c=200f   ; rect to pstage, drv and dpath, wide bus ~600 um
+Cw_lx1    LX1   VSS cparasitic c=150f   ; HS and LS1 drains to the LX1 pad, wide
+Cw_lx2    LX2   VSS cparasitic c=150f   ; LS2 and ZCS to the LX2 pad, wide
+Cw_ghs    GHS   VSS cparasitic c=20f    ; drv to HS gate, ~100 um
+Cw_gls1   GLS1  VSS cparasitic c=20f    ; drv to LS1 gate, ~100 um
+Cw_gls2   GLS2  VSS cparasitic c=20f    ; drv to LS2 gate, ~100 um
+Cw_vhi    VHI   VSS cparasitic c=40f    ; drv to dpath, ~250 um
+Cw_clk    CLK   VSS cparasitic c=20f    ; osc to drv, ~150 um
+Cw_en     EN    VSS cparasitic c=40f    ; pgood to osc and drv, ~250 um
+Cw_cut    CUT   VSS cparasitic c=30f    ; pgood to dpath, ~200 um
+Cw_pdh    PDH   VSS cparasitic c=40f    ; bias to pgood, ~250 um
+Cw_ibo    IBO   VSS cparasitic c=25f    ; bias to osc, ~150 um
+Cw_ibd    IBD   VSS cparasitic c=30f    ; bias to drv, ~200 um
+Cw_ibp    IBP   VSS cparasitic c=15f    ; bias to pgood, ~100 um
+Cw_vref   VREF  VSS cparasitic c=15f    ; bias to pgood, ~100 um
+Cw_rdy    RDY   VSS cparasitic c=15f    ; bias to pgood, ~100 um
+.ends harvester_core
+
+.subckt harvester PZP PZN LX1 LX2 VSTOR VSS PD DUTY PG
+Xcore PZP PZN LX1 LX2 VSTOR VSTOR VSTOR VSTOR VSTOR VSTOR VSS PD DUTY PG harvester_core
+.ends harvester

@@ -1,0 +1,195 @@
+# measure.tcl - the harvester's measurements over sampled transient waveforms.
+#
+# Waveforms are two lists of equal length: t (seconds, non-decreasing, unevenly spaced, as ngspice
+# writes them) and y. Integrals are trapezoidal, with y interpolated linearly at the window's ends.
+#
+#   measure::mean t y t0 t1              (1/(t1-t0)) * integral of y
+#   measure::rin t v i t0 t1             <v^2> / <v i>: the resistance a load presents to its source
+#   measure::duty_low t g thr t0 t1      a gate that is active low: dict duty_pct f_hz on_s period_s cycles
+#   measure::worst which values          the least ("min") or greatest ("max") of several values
+#   measure::span_pct values             100 (max - min) / min
+#   measure::min_where t y c thr t0 t1   the least y where c is above thr
+#
+# A window outside the data, a waveform with no cycle, a load that takes no power, or an empty or
+# non-numeric list is an error, never a zero.
+
+namespace eval measure {}
+
+proc measure::check_window {t t0 t1} {
+    if {[llength $t] < 2} { error "measure: fewer than two samples" }
+    if {!($t1 > $t0)} { error "measure: empty window $t0..$t1" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "measure: window $t0..$t1 s is outside the data [lindex $t 0]..[lindex $t end] s"
+    }
+}
+
+# Value of y at time x, by linear interpolation; k is an index with t(k) <= x <= t(k+1).
+proc measure::interp {t y k x} {
+    set ta [lindex $t $k]; set tb [lindex $t [expr {$k + 1}]]
+    set ya [lindex $y $k]; set yb [lindex $y [expr {$k + 1}]]
+    if {$tb == $ta} { return $yb }
+    return [expr {$ya + ($yb - $ya) * ($x - $ta) / ($tb - $ta)}]
+}
+
+proc measure::integral {t y t0 t1} {
+    measure::check_window $t $t0 $t1
+    if {[llength $t] != [llength $y]} { error "measure: [llength $t] times but [llength $y] values" }
+    set n [llength $t]
+    set sum 0.0
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set ta [lindex $t $k]; set tb [lindex $t [expr {$k + 1}]]
+        if {$tb <= $t0 || $ta >= $t1} continue
+        set a [expr {max($ta, $t0)}]; set b [expr {min($tb, $t1)}]
+        if {$b <= $a} continue
+        set ya [measure::interp $t $y $k $a]
+        set yb [measure::interp $t $y $k $b]
+        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
+    }
+    return $sum
+}
+
+proc measure::product {a b} {
+    if {[llength $a] != [llength $b]} { error "measure: vectors of [llength $a] and [llength $b] samples" }
+    set out {}
+    foreach x $a z $b { lappend out [expr {$x * $z}] }
+    return $out
+}
+
+proc measure::difference {a b} {
+    if {[llength $a] != [llength $b]} { error "measure: vectors of [llength $a] and [llength $b] samples" }
+    set out {}
+    foreach x $a z $b { lappend out [expr {$x - $z}] }
+    return $out
+}
+
+proc measure::mean {t y t0 t1} {
+    return [expr {[measure::integral $t $y $t0 $t1] / ($t1 - $t0)}]
+}
+
+# Input resistance over a window that holds whole periods of the source: <v^2>/<v i>, with i the
+# current flowing into the load at its + terminal. A reactive part of i adds nothing to <v i> over
+# whole periods, and a load that only stores energy has no resistance: that is an error.
+proc measure::rin {t v i t0 t1} {
+    set p [measure::integral $t [measure::product $v $i] $t0 $t1]
+    set v2 [measure::integral $t [measure::product $v $v] $t0 $t1]
+    if {!($p > 0)} { error "measure: the load takes no power in $t0..$t1 s (integral of v i = $p)" }
+    return [expr {$v2 / $p}]
+}
+
+# Times at which y crosses thr in one direction ("rise" or "fall"), linearly interpolated. A sample
+# exactly at thr counts as above it, on both edges.
+proc measure::crossings {t y thr dir t0 t1} {
+    set out {}
+    set n [llength $t]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set ta [lindex $t $k]; set tb [lindex $t [expr {$k + 1}]]
+        if {$tb < $t0 || $ta > $t1} continue
+        set ya [lindex $y $k]; set yb [lindex $y [expr {$k + 1}]]
+        if {$dir eq "rise"} {
+            set hit [expr {$ya < $thr && $yb >= $thr}]
+        } elseif {$dir eq "fall"} {
+            set hit [expr {$ya >= $thr && $yb < $thr}]
+        } else {
+            error "measure: direction '$dir' is neither rise nor fall"
+        }
+        if {!$hit} continue
+        set x [expr {$ta + ($thr - $ya) * ($tb - $ta) / ($yb - $ya)}]
+        if {$x >= $t0 && $x <= $t1} { lappend out $x }
+    }
+    return $out
+}
+
+# A gate that is on while LOW (the high side's PMOS): the on-time runs from a falling crossing to the
+# next rising one. Whole cycles only, falling edge to falling edge, inside the window.
+proc measure::duty_low {t g thr t0 t1} {
+    measure::check_window $t $t0 $t1
+    set falls [measure::crossings $t $g $thr fall $t0 $t1]
+    set rises [measure::crossings $t $g $thr rise $t0 $t1]
+    set on 0.0
+    set cycles 0
+    for {set k 0} {$k < [llength $falls] - 1} {incr k} {
+        set f0 [lindex $falls $k]; set f1 [lindex $falls [expr {$k + 1}]]
+        set r ""
+        foreach x $rises { if {$x > $f0 && $x < $f1} { set r $x; break } }
+        if {$r eq ""} { error "measure: no rising edge between falls at $f0 and $f1 s" }
+        set on [expr {$on + ($r - $f0)}]
+        incr cycles
+    }
+    if {$cycles < 2} { error "measure: fewer than two whole cycles of the gate in $t0..$t1 s" }
+    set span [expr {[lindex $falls $cycles] - [lindex $falls 0]}]
+    set period [expr {$span / $cycles}]
+    set on [expr {$on / $cycles}]
+    return [dict create duty_pct [expr {100.0 * $on / $period}] f_hz [expr {1.0 / $period}] \
+        on_s $on period_s $period cycles $cycles]
+}
+
+proc measure::numbers {values} {
+    if {[llength $values] == 0} { error "measure: no values" }
+    foreach x $values {
+        if {![string is double -strict $x] || [string match -nocase "*nan*" $x] || [string match -nocase "*inf*" $x]} {
+            error "measure: '$x' is not a number"
+        }
+    }
+}
+
+proc measure::worst {which values} {
+    measure::numbers $values
+    set w [lindex $values 0]
+    foreach x $values {
+        switch -- $which {
+            min { if {$x < $w} { set w $x } }
+            max { if {$x > $w} { set w $x } }
+            default { error "measure: worst of '$which'? (min or max)" }
+        }
+    }
+    return $w
+}
+
+proc measure::span_pct {values} {
+    set lo [measure::worst min $values]
+    set hi [measure::worst max $values]
+    if {!($lo > 0)} { error "measure: span of values that are not all positive: $values" }
+    return [expr {100.0 * ($hi - $lo) / $lo}]
+}
+
+proc measure::min_where {t y c thr t0 t1} {
+    measure::check_window $t $t0 $t1
+    set best ""
+    foreach x $t a $y b $c {
+        if {$x < $t0 || $x > $t1 || $b <= $thr} continue
+        if {$best eq "" || $a < $best} { set best $a }
+    }
+    if {$best eq ""} { error "measure: the condition never holds in $t0..$t1 s" }
+    return $best
+}
+
+# The time after which y stays above thr to the end of the data: the last rising crossing, or the
+# first sample when y never falls below thr. An error when y ends below thr.
+proc measure::settled_high {t y thr} {
+    if {[lindex $y end] <= $thr} { error "measure: the signal ends at [lindex $y end], not above $thr" }
+    set rises [measure::crossings $t $y $thr rise [lindex $t 0] [lindex $t end]]
+    if {[llength $rises] == 0} { return [lindex $t 0] }
+    return [lindex $rises end]
+}
+
+# Pulses of y above thr (active high) that start and end inside t0..t1: a list of {start end} pairs.
+proc measure::pulses {t y thr t0 t1} {
+    set rises [measure::crossings $t $y $thr rise $t0 $t1]
+    set falls [measure::crossings $t $y $thr fall $t0 $t1]
+    set out {}
+    foreach r $rises {
+        foreach f $falls {
+            if {$f > $r} { lappend out [list $r $f]; break }
+        }
+    }
+    return $out
+}
+
+# Value of y at time x (linear interpolation).
+proc measure::at {t y x} {
+    if {$x < [lindex $t 0] || $x > [lindex $t end]} { error "measure: time $x is outside the data" }
+    set k [lsearch -bisect -real $t $x]
+    if {$k < 0} { set k 0 }
+    if {$k >= [llength $t] - 1} { return [lindex $y end] }
+    return [measure::interp $t $y $k $x]
+}

@@ -1,0 +1,31 @@
+# post_span.tcl - Rin and delivered power at several storage levels, and Rin's span across them.
+#
+#   tclsh scripts/post_span.tcl PREFIX LEVEL... [-window T0 T1]
+#
+# Reads PREFIX_LEVEL.raw for each LEVEL (written as 1v5, 2v0, 3v0: storage held at 1.5, 2.0, 3.0 V)
+# from the run folder, each with the vectors of a harvest run (see post_harvest.tcl). Prints
+# rin_kohm_LEVEL and p_net_uw_LEVEL for each, then shift_pct = 100 (max - min) / min of the Rin.
+
+source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+
+proc main {argv} {
+    set t0 50e-6
+    set t1 150e-6
+    set w [lsearch -exact $argv -window]
+    if {$w >= 0} {
+        lassign [lrange $argv [expr {$w + 1}] [expr {$w + 2}]] t0 t1
+        set argv [lreplace $argv $w [expr {$w + 2}]]
+    }
+    if {[llength $argv] < 3} { error "usage: tclsh post_span.tcl PREFIX LEVEL LEVEL... \[-window T0 T1\]" }
+    set prefix [lindex $argv 0]
+    set rins {}
+    foreach lvl [lrange $argv 1 end] {
+        set h [post::harvest [post::raw ${prefix}_$lvl.raw] $t0 $t1]
+        post::say rin_kohm_$lvl [expr {[dict get $h rin] / 1e3}]
+        post::say p_net_uw_$lvl [expr {[dict get $h pnet] * 1e6}] %.3f
+        lappend rins [dict get $h rin]
+    }
+    post::say shift_pct [measure::span_pct $rins] %.3f
+}
+
+post::run post_span { main $argv }

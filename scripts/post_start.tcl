@@ -1,0 +1,36 @@
+# post_start.tcl - start-up time from a cold-start or restart run.
+#
+#   tclsh scripts/post_start.tcl RAW [T_FROM]
+#
+# t_start_us is the time (from T_FROM, default 0) after which PG stays high and the direct path stays
+# cut (CUT high) to the end of the run, provided the high side has pulsed after it (its gate at least
+# 0.5 V under VRECT); the run fails when any of the three is missing, so a start that never comes is
+# no figure. Also prints vstor_at_pg_v (storage when that last PG rise came) and vstor_end_v.
+# Vectors: v(pg) v(cut) v(ghs) v(vrect) v(vstor), with PG and CUT judged at half of storage.
+
+source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+
+proc main {argv} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} { error "usage: tclsh post_start.tcl RAW \[T_FROM\]" }
+    lassign $argv path tfrom
+    if {$tfrom eq ""} { set tfrom 0.0 }
+    set raw [post::raw $path]
+    set t [rawfile::vec $raw time]
+    set vs [rawfile::vec $raw v(vstor)]
+    # Logic levels are judged against half of storage at each instant.
+    set pg [measure::difference [rawfile::vec $raw v(pg)] [lmap x $vs {expr {0.5 * $x}}]]
+    set cut [measure::difference [rawfile::vec $raw v(cut)] [lmap x $vs {expr {0.5 * $x}}]]
+    if {[catch {measure::settled_high $t $pg 0.0} tpg]} { error "PG is not high at the end: no start" }
+    if {[catch {measure::settled_high $t $cut 0.0} tcut]} { error "the direct path is not cut at the end: no start" }
+    set ts [expr {max($tpg, $tcut)}]
+    if {$ts < $tfrom} { error "PG and CUT were already high before [expr {$tfrom * 1e6}] us" }
+    set gs [measure::difference [rawfile::vec $raw v(ghs)] [rawfile::vec $raw v(vrect)]]
+    set pulsed 0
+    foreach x $t g $gs { if {$x > $ts && $g < -0.5} { set pulsed 1; break } }
+    if {!$pulsed} { error "the high side never pulsed after PG and CUT settled at [expr {$ts * 1e6}] us" }
+    post::say t_start_us [expr {($ts - $tfrom) * 1e6}] %.2f
+    post::say vstor_at_pg_v [measure::at $t $vs $tpg] %.4f
+    post::say vstor_end_v [lindex $vs end] %.4f
+}
+
+post::run post_start { main $argv }
