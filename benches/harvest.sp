@@ -26,11 +26,15 @@ Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
 .control
 set num_threads=1
 save v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(lx1) v(lx2) v(xdut.xcore.ghs) v(xdut.xcore.vrect) v(xdut.xcore.gls1) v(xdut.xcore.gls2)
+* the ZCS's channel current and its source-well junction current (design review R9)
+save @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[ids] @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[isb]
 tran 2n 150u 0 10n uic
 let ghs = v(xdut.xcore.ghs)
 let vrect = v(xdut.xcore.vrect)
 let gls1 = v(xdut.xcore.gls1)
 let gls2 = v(xdut.xcore.gls2)
-write harvest.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1 gls2 v(lx1) v(lx2)
+let zcs_ids = @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[ids]
+let zcs_isb = @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[isb]
+write harvest.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1 gls2 v(lx1) v(lx2) zcs_ids zcs_isb
 .endc
 .end

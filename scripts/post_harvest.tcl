@@ -21,6 +21,8 @@
 #   rin_formula_kohm  2 L / (D^2 T) from that measured duty and period: the DCM converter's design law
 #   hs_off_margin_v   least (GHS - VRECT) while LS1 is on (HS must be off then)
 #   lx2_min_v         lowest LX2 (ring after the ZCS stops)
+#   zcs_well_pct      charge through the ZCS's source-well junction as a share of all the charge the
+#                     ZCS passes (vectors zcs_ids and zcs_isb, the device's own currents)
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
@@ -67,6 +69,10 @@ proc main {argv} {
     set lx2 [rawfile::vec $raw v(lx2)]
     set lx2min [measure::worst min [lrange $lx2 [lsearch -bisect -real $t $t0] end]]
 
+    set zi [measure::integral $t [lmap x [rawfile::vec $raw zcs_ids] {expr {abs($x)}}] $t0 $t1]
+    set zj [measure::integral $t [lmap x [rawfile::vec $raw zcs_isb] {expr {abs($x)}}] $t0 $t1]
+    if {!($zi + $zj > 0)} { error "the ZCS passes no charge" }
+
     puts [format "rin_kohm = %.4f" [expr {$rin / 1e3}]]
     puts [format "p_net_uw = %.3f" [expr {$pnet * 1e6}]]
     puts [format "p_in_uw = %.3f" [expr {$pin * 1e6}]]
@@ -76,6 +82,7 @@ proc main {argv} {
     puts [format "rin_formula_kohm = %.4f" [expr {$rin_formula / 1e3}]]
     puts [format "hs_off_margin_v = %.4f" $margin]
     puts [format "lx2_min_v = %.4f" $lx2min]
+    puts [format "zcs_well_pct = %.5f" [expr {100.0 * $zj / ($zi + $zj)}]]
 }
 
 post::run post_harvest { main $argv }

@@ -28,6 +28,7 @@ if {[file exists $mf]} {
 
 proc result {name ok detail} {
     global passed failed missed listed
+    if {[string length $detail] > 300} { set detail "[string range $detail 0 299]..." }
     if {$ok} {
         incr passed
         puts "PASS $name"
@@ -103,6 +104,7 @@ foreach {name answer rel} {
     duty_pct 20.0 0.005
     fsw_mhz 1.000 0.005
     rin_formula_kohm 5.000 0.01
+    zcs_well_pct 1.0 0.005
 } {
     if {[dict exists $fig $name]} {
         near known_$name [dict get $fig $name] $answer $rel
@@ -179,7 +181,8 @@ lassign [run_post $bad2] code out
 result post_harvest_garbled_exits_nonzero [expr {$code != 0}] $out
 
 set bad3 [file join $work missing_vars.raw]
-regsub {No\. Variables: *[0-9]+} $head {No. Variables: 12} head4
+regexp {No\. Variables: *([0-9]+)} $head -> nv
+regsub {No\. Variables: *[0-9]+} $head "No. Variables: [expr {$nv + 3}]" head4
 set f [open $bad3 wb]; puts -nonewline $f "$head4$body"; close $f
 fails_with raw_variable_count "promises" { rawfile::read $bad3 }
 

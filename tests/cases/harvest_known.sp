@@ -6,6 +6,7 @@ known-answer case for scripts/post_harvest.tcl (no kit devices; not the IP)
 * storage held at 2.0 V: p_net = 100.0 uW. The high-side gate is on (low) for 200 ns of each 1 us,
 * 20 %, whose complement would read 80 %; from D and T the DCM law 2L/(D^2 T) gives 5.000 kOhm with
 * L = 100 uH. Its off level sits 0.1 V under VRECT, so hs_off_margin_v = -0.100. LX2 dips to -0.5 V.
+* The ZCS's junction carries 30 uA beside its channel's 2.97 mA, in the same pulses: zcs_well_pct = 1.0.
 Ipz pzn pzp_s SIN(0 0.5m 10k)
 Cp pzp_s pzn 3.3n
 Vipz pzp_s pzp 0
@@ -19,8 +20,12 @@ Vrect vrect 0 1.7
 Vghs ghs 0 PULSE(1.6 0 0 2n 2n 198n 1u)
 Vgls1 gls1 0 PULSE(0 2 210n 2n 2n 776n 1u)
 Vlx2 lx2 0 PULSE(0 -0.5 300n 10n 10n 50n 1u)
+Vzi zi 0 PULSE(0 -2.97m 200n 10n 10n 100n 1u)
+Vzj zj 0 PULSE(0 -30u 200n 10n 10n 100n 1u)
 .control
 tran 1n 160u 0 1n
-write harvest_known.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(ghs) v(vrect) v(gls1) v(lx2)
+let zcs_ids = v(zi)
+let zcs_isb = v(zj)
+write harvest_known.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(ghs) v(vrect) v(gls1) v(lx2) zcs_ids zcs_isb
 .endc
 .end
