@@ -33,22 +33,22 @@ Xdp    VRECT VS_DP VHI CUT VSS dpath
 * Estimated wire loads (routing, not devices): the kit's cparasitic, which follows the corner's
 * parasitic-capacitance tolerance. Metal2 at about 0.15 fF/um over the route lengths of a first
 * floorplan (core 200 x 250 um beside the timing capacitor); they go when a block is drawn.
-Cw_vrect  VRECT VSS cparasitic c=200f   ; rect to pstage, drv and dpath, wide bus ~600 um
-Cw_lx1    LX1   VSS cparasitic c=150f   ; HS and LS1 drains to the LX1 pad, wide
-Cw_lx2    LX2   VSS cparasitic c=150f   ; LS2 and ZCS to the LX2 pad, wide
-Cw_ghs    GHS   VSS cparasitic c=20f    ; drv to HS gate, ~100 um
-Cw_gls1   GLS1  VSS cparasitic c=20f    ; drv to LS1 gate, ~100 um
-Cw_gls2   GLS2  VSS cparasitic c=20f    ; drv to LS2 gate, ~100 um
-Cw_vhi    VHI   VSS cparasitic c=40f    ; drv to dpath, ~250 um
-Cw_clk    CLK   VSS cparasitic c=20f    ; osc to drv, ~150 um
-Cw_en     EN    VSS cparasitic c=40f    ; pgood to osc and drv, ~250 um
-Cw_cut    CUT   VSS cparasitic c=30f    ; pgood to dpath, ~200 um
-Cw_pdh    PDH   VSS cparasitic c=40f    ; bias to pgood, ~250 um
-Cw_ibo    IBO   VSS cparasitic c=25f    ; bias to osc, ~150 um
-Cw_ibd    IBD   VSS cparasitic c=30f    ; bias to drv, ~200 um
-Cw_ibp    IBP   VSS cparasitic c=15f    ; bias to pgood, ~100 um
-Cw_vref   VREF  VSS cparasitic c=15f    ; bias to pgood, ~100 um
-Cw_rdy    RDY   VSS cparasitic c=15f    ; bias to pgood, ~100 um
+Xw_vrect  VRECT VSS cparasitic c=200f   ; rect to pstage, drv and dpath, wide bus ~600 um
+Xw_lx1    LX1   VSS cparasitic c=150f   ; HS and LS1 drains to the LX1 pad, wide
+Xw_lx2    LX2   VSS cparasitic c=150f   ; LS2 and ZCS to the LX2 pad, wide
+Xw_ghs    GHS   VSS cparasitic c=20f    ; drv to HS gate, ~100 um
+Xw_gls1   GLS1  VSS cparasitic c=20f    ; drv to LS1 gate, ~100 um
+Xw_gls2   GLS2  VSS cparasitic c=20f    ; drv to LS2 gate, ~100 um
+Xw_vhi    VHI   VSS cparasitic c=40f    ; drv to dpath, ~250 um
+Xw_clk    CLK   VSS cparasitic c=20f    ; osc to drv, ~150 um
+Xw_en     EN    VSS cparasitic c=40f    ; pgood to osc and drv, ~250 um
+Xw_cut    CUT   VSS cparasitic c=30f    ; pgood to dpath, ~200 um
+Xw_pdh    PDH   VSS cparasitic c=40f    ; bias to pgood, ~250 um
+Xw_ibo    IBO   VSS cparasitic c=25f    ; bias to osc, ~150 um
+Xw_ibd    IBD   VSS cparasitic c=30f    ; bias to drv, ~200 um
+Xw_ibp    IBP   VSS cparasitic c=15f    ; bias to pgood, ~100 um
+Xw_vref   VREF  VSS cparasitic c=15f    ; bias to pgood, ~100 um
+Xw_rdy    RDY   VSS cparasitic c=15f    ; bias to pgood, ~100 um
 .ends harvester_core
 
 .subckt harvester PZP PZN LX1 LX2 VSTOR VSS PD DUTY PG

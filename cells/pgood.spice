@@ -1,0 +1,142 @@
+* pgood: power-good and over-voltage comparators of the harvester control, on storage (VSTOR) alone.
+*
+* What it does
+*   - One rppd divider on VSTOR (10.3 MOhm, 400 segments of 25.7 kOhm, cut at the top in PD) with
+*     two taps compared against VREF (0.81 V from bias) by two NMOS-input comparators biased from IBP.
+*     PG hysteresis: a PMOS shorts the top 40 segments while PG is high (fall/rise = 0.9 by ratio).
+*     OV hysteresis: an NMOS shorts 2 segments while OV is high. Thresholds on 10 mV/us ramps
+*     (bench pgood), tt / slow_cold / fast_hot: PG rise 1.36 / 1.35 / 1.37 V, fall 1.19 / 1.19 / 1.20 V;
+*     OV stop 3.16 / 3.14 / 3.17 V, resume 3.09 / 3.08 / 3.11 V (windows: 1.30-1.42, >= 1.15,
+*     3.05-3.30, >= 3.0). cmim from the divider top to each tap cancels the divider's own RC
+*     (about 2 us of lag otherwise), so the thresholds hardly depend on the ramp rate, and the taps
+*     come back with VSTOR at once on PD release.
+*   - PG and OV are SR latches on VSTOR. They follow the comparators only while ARM is high:
+*     ARM = RDY delayed by an IBP-starved discharge (0.2-0.4 us), so that the comparators, biased
+*     from the same start, have settled. So PG is held low from storage power-up until RDY has risen
+*     (review R3), and PG's state is kept through PD (the comparators and divider are off there).
+*     After PD release VREF comes up 4-9 % high and settles in a few us; a high VREF only delays a
+*     PG rise or an OV trip, so the early decisions err on the safe side (no false PG, no false OV).
+*   - Storage-low detector, bias-free, active while PD is low and RDY is low: a PMOS diode, an NMOS
+*     diode and 1 MOhm in series, mirrored against a 2 MOhm pull-up. Below about Vtp + Vtn (clear
+*     level 1.09 V tt, 1.35 V slow_cold, 0.83 V fast_hot; BIAS starts at 0.83, 1.12 and 0.68 V on a
+*     ramp, so the level lies between BIAS's minimum supply and 1.5 V at each) it clears both latches. Case: PG high, PD high, storage leaks to 0.6 V (BIAS cannot run there):
+*     on PD release the detector clears PG, CUT falls and the direct path charges storage again.
+*     In PD it draws nothing (CUT is high through PDH anyway); in run (RDY high) it draws nothing.
+*   - EN = RDY and PG and not OV and not PDH (to osc and drv); CUT = PG or PDH (to dpath).
+*     Full swing on VSTOR. Small cmim on the output nodes make everything read low while VSTOR is
+*     too low for the logic to switch.
+*
+* Ports: VSTOR VSS IBP (100 nA in, into a diode here) VREF (in) RDY (in) PDH (in, active high)
+*        PG OV EN CUT (out, full swing)
+* Budget: <= 0.5 uA at tt, 2.0 V (0.34 uA by bench pgood: divider 0.19, comparators 0.15);
+*         divider and comparators off in PD.
+.subckt pgood_inv A Y VDD VSS
+XP Y A VDD VDD sg13_hv_pmos w=1u l=0.4u               ; minimum hv inverter, static logic
+XN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u            ; minimum hv inverter
+.ends pgood_inv
+.subckt pgood_nand2 A B Y VDD VSS
+XPA Y A VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XPB Y B VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XNA Y A X VSS sg13_hv_nmos w=1u l=0.45u               ; series pull-down, 2x width
+XNB X B VSS VSS sg13_hv_nmos w=1u l=0.45u             ; series pull-down
+.ends pgood_nand2
+.subckt pgood_nand3 A B C Y VDD VSS
+XPA Y A VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XPB Y B VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XPC Y C VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XNA Y A X1 VSS sg13_hv_nmos w=1.5u l=0.45u            ; series pull-down, 3x width
+XNB X1 B X2 VSS sg13_hv_nmos w=1.5u l=0.45u           ; series pull-down
+XNC X2 C VSS VSS sg13_hv_nmos w=1.5u l=0.45u          ; series pull-down
+.ends pgood_nand3
+.subckt pgood_nand4 A B C D Y VDD VSS
+XPA Y A VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XPB Y B VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XPC Y C VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XPD Y D VDD VDD sg13_hv_pmos w=1u l=0.4u              ; parallel pull-up
+XNA Y A X1 VSS sg13_hv_nmos w=2u l=0.45u              ; series pull-down, 4x width
+XNB X1 B X2 VSS sg13_hv_nmos w=2u l=0.45u             ; series pull-down
+XNC X2 C X3 VSS sg13_hv_nmos w=2u l=0.45u             ; series pull-down
+XND X3 D VSS VSS sg13_hv_nmos w=2u l=0.45u            ; series pull-down
+.ends pgood_nand4
+.subckt pgood_nor2 A B Y VDD VSS
+XPA X A VDD VDD sg13_hv_pmos w=2u l=0.4u              ; series pull-up, 2x width
+XPB Y B X VDD sg13_hv_pmos w=2u l=0.4u                ; series pull-up
+XNA Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u           ; parallel pull-down
+XNB Y B VSS VSS sg13_hv_nmos w=0.5u l=0.45u           ; parallel pull-down
+.ends pgood_nor2
+* comparator: OUT high when INP is above INN; 50 nA tail, 50 nA second stage (IBP diode is 4u/4u at 100 nA)
+.subckt pgood_cmp INP INN OUT NBP VDD VSS
+XMT T NBP VSS VSS sg13_hv_nmos w=2u l=4u              ; tail 50 nA
+XM1 D1 INP T VSS sg13_hv_nmos w=2u l=1u               ; input pair: weak inversion, small for speed (lag < 4 mV at 3 mV/us)
+XM2 D2 INN T VSS sg13_hv_nmos w=2u l=1u               ; input pair
+XM3 D1 D1 VDD VDD sg13_hv_pmos w=1u l=1u              ; mirror load
+XM4 D2 D1 VDD VDD sg13_hv_pmos w=1u l=1u              ; mirror load
+XM5 O2 D2 VDD VDD sg13_hv_pmos w=1u l=1u              ; second stage
+XM6 O2 NBP VSS VSS sg13_hv_nmos w=2u l=4u             ; second stage sink 50 nA
+XI O2 OUT VDD VSS pgood_inv                           ; restores the sense: OUT high = INP above INN
+.ends pgood_cmp
+
+.subckt pgood VSTOR VSS IBP VREF RDY PDH PG OV EN CUT
+XMbd IBP IBP VSS VSS sg13_hv_nmos w=4u l=4u           ; IBP receiver diode, 100 nA; tails are 2u/4u copies
+XIpdh PDH PDHB VSTOR VSS pgood_inv                    ; not PDH, for EN
+* ---- divider (segments of 25.7 kOhm: 40 + 118 | 2 + 145 | 95), cut at the top in PD ----
+XMcut T0 PDH VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u     ; PD cut; a few kOhm against 10 MOhm
+XR1a T0 T1 VSS rppd w=0.5u l=50u b=39                 ; 40 segments shorted while PG is high: fall/rise = 360/400
+XR1b T1 NPG VSS rppd w=0.5u l=50u b=117               ; 118 segments
+XR2a NPG T2 VSS rppd w=0.5u l=50u b=1                 ; 2 segments shorted while OV is high: OV hysteresis
+XR2b T2 NOV VSS rppd w=0.5u l=50u b=144               ; 145 segments
+XR3 NOV VSS VSS rppd w=0.5u l=50u b=94                ; 95 segments: OV tap
+XCcp T0 NPG cap_cmim w=27u l=27u                      ; 1.1 pF: cancels the divider RC at the PG tap
+XCco T0 NOV cap_cmim w=11.5u l=11.5u                  ; 0.2 pF: cancels the divider RC at the OV tap
+XMhp T0 PGB T1 VSTOR sg13_hv_pmos w=1u l=0.4u         ; PG hysteresis switch (Vsg = VSTOR)
+XMho NPG OV T2 VSS sg13_hv_nmos w=1u l=0.45u          ; OV hysteresis switch (Vgs > 1 V wherever OV is high)
+* ---- comparators ----
+XRf VREF VRF VSS rppd w=0.5u l=100u b=1               ; 0.1 MOhm and ...
+XCf VRF VSS cap_cmim w=6u l=6u                        ; ... 55 fF (6 ns): comparator kick-back stays off the bias's VREF
+XCpg NPG VRF CPG IBP VSTOR VSS pgood_cmp              ; PG comparator
+XCov NOV VRF COV IBP VSTOR VSS pgood_cmp              ; OV comparator
+XIcpg CPG CPGB VSTOR VSS pgood_inv                    ; complement for the latch reset
+XIcov COV COVB VSTOR VSS pgood_inv                    ; complement for the latch reset
+* ---- ARM: RDY delayed by an IBP-starved discharge ----
+XMap A RDY VSTOR VSTOR sg13_hv_pmos w=1u l=0.4u       ; A held high while RDY is low (and in PD)
+XMas A RDY AS VSS sg13_hv_nmos w=1u l=0.45u           ; discharge enabled by RDY
+XMai AS IBP VSS VSS sg13_hv_nmos w=0.5u l=4u          ; about 12 nA (1/8 of IBP) into the node's own few fF: ARM 0.2-0.4 us after RDY
+XIa A ARM VSTOR VSS pgood_inv                         ; ARM
+* ---- storage-low detector (bias-free), on while PD and RDY are low ----
+XNen RDY PDH ENDET VSTOR VSS pgood_nor2               ; ENDET = not RDY and not PDH
+XIen ENDET ENDB VSTOR VSS pgood_inv                   ; ENDB
+XMda Y Y VSTOR VSTOR sg13_hv_pmos w=8u l=1u           ; PMOS diode: the level tracks Vtp ...
+XMdb Y Y Z VSS sg13_hv_nmos w=8u l=1u                 ; ... plus Vtn, like BIAS's own headroom
+XRd Z ZE VSS rppd w=0.5u l=100u b=19                  ; 1.0 MOhm: limits the stack to 2-3 uA at 3 V while on
+XMde ZE ENDET VSS VSS sg13_hv_nmos w=1u l=0.45u       ; detector enable
+XMdm DN Y VSS VSS sg13_hv_nmos w=8u l=1u              ; mirror of the stack current pulls DN low (storage OK)
+XMdu DU ENDB VSTOR VSTOR sg13_hv_pmos w=1u l=0.4u     ; pull-up enable
+XRu DU DN VSS rppd w=0.5u l=100u b=39                 ; 2.0 MOhm pull-up: a resistor, so the level follows Vt, not leakage
+XMdo DN ENDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u      ; DN low (no clear) while disabled
+XCdn DN VSS cap_cmim w=4u l=4u                        ; 24 fF: the stack wins the race when the detector is enabled
+XIdn DN CLRB VSTOR VSS pgood_inv                      ; CLRB low = clear
+* ---- PG latch: set/reset by the comparator while ARM, cleared by CLRB ----
+XNs1 ARM CPG SPGN VSTOR VSS pgood_nand2               ; set
+XNr1 ARM CPGB RPGN VSTOR VSS pgood_nand2              ; reset
+XNq1 SPGN PGB PG VSTOR VSS pgood_nand2                ; latch
+XNq2 RPGN PG CLRB PGB VSTOR VSS pgood_nand3           ; latch with clear
+* ---- OV latch ----
+XNs2 ARM COV SOVN VSTOR VSS pgood_nand2               ; set
+XNr2 ARM COVB ROVN VSTOR VSS pgood_nand2              ; reset
+XNo1 SOVN OVB OV VSTOR VSS pgood_nand2                ; latch
+XNo2 ROVN OV CLRB OVB VSTOR VSS pgood_nand3           ; latch with clear
+* ---- EN and CUT ----
+XNen4 RDY PG OVB PDHB ENN VSTOR VSS pgood_nand4       ; EN = RDY . PG . not OV . not PDH
+XIen4 ENN EN VSTOR VSS pgood_inv                      ; EN driver
+XNcut PG PDH CUTN VSTOR VSS pgood_nor2                ; CUT = PG + PDH
+XIcut CUTN CUT VSTOR VSS pgood_inv                    ; CUT driver
+* ---- power-up bias: with VSTOR below about 0.5 V the logic cannot switch; these hold the outputs low ----
+XCu1 PG VSS cap_cmim w=4u l=4u                        ; 24 fF to VSS on a low-going output
+XCu2 VSTOR PGB cap_cmim w=4u l=4u                     ; 24 fF to VSTOR on its complement
+XCu3 OV VSS cap_cmim w=4u l=4u                        ; 24 fF
+XCu4 VSTOR OVB cap_cmim w=4u l=4u                     ; 24 fF
+XCu5 VSTOR ENN cap_cmim w=4u l=4u                     ; 24 fF
+XCu6 VSTOR CUTN cap_cmim w=4u l=4u                    ; 24 fF
+XCu7 EN VSS cap_cmim w=4u l=4u                        ; 24 fF
+XCu8 CUT VSS cap_cmim w=4u l=4u                       ; 24 fF
+.ends pgood
