@@ -95,6 +95,7 @@ let ontime_ns_1v5 = ton[0]*1e9
 let ontime_ns_2v0 = ton[1]*1e9
 let ontime_ns_3v0 = ton[2]*1e9
 let ontime_shift_ns = (ton[2] - ton[0])*1e9
+let ontime_shift_abs_ns = abs(ontime_shift_ns)
 let ontime_err_ns_1v5 = err[0]*1e9
 let ontime_err_ns_3v0 = err[2]*1e9
 let deadtime_ns = vecmin(dta)*1e9
@@ -117,6 +118,7 @@ echo "ontime_ns_1v5 = $&ontime_ns_1v5"
 echo "ontime_ns_2v0 = $&ontime_ns_2v0"
 echo "ontime_ns_3v0 = $&ontime_ns_3v0"
 echo "ontime_shift_ns = $&ontime_shift_ns"
+echo "ontime_shift_abs_ns = $&ontime_shift_abs_ns"
 echo "ontime_err_ns_1v5 = $&ontime_err_ns_1v5"
 echo "ontime_err_ns_3v0 = $&ontime_err_ns_3v0"
 echo "deadtime_ns = $&deadtime_ns"

@@ -23,21 +23,30 @@ Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
 
 .control
 set num_threads=1
-save v(pzp) v(pzn) i(vipz) v(vstor) i(vist)
+save v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(xdut.xcore.ghs) v(xdut.xcore.vrect) v(xdut.xcore.gls1)
 alterparam vst=1.5
 reset
 tran 2n 150u 0 10n uic
-write rin_1v5.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist)
+let ghs = v(xdut.xcore.ghs)
+let vrect = v(xdut.xcore.vrect)
+let gls1 = v(xdut.xcore.gls1)
+write rin_1v5.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1
 destroy all
 alterparam vst=2.0
 reset
 tran 2n 150u 0 10n uic
-write rin_2v0.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist)
+let ghs = v(xdut.xcore.ghs)
+let vrect = v(xdut.xcore.vrect)
+let gls1 = v(xdut.xcore.gls1)
+write rin_2v0.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1
 destroy all
 alterparam vst=3.0
 reset
 tran 2n 150u 0 10n uic
-write rin_3v0.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist)
+let ghs = v(xdut.xcore.ghs)
+let vrect = v(xdut.xcore.vrect)
+let gls1 = v(xdut.xcore.gls1)
+write rin_3v0.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1
 destroy all
 .endc
 .end

@@ -39,3 +39,11 @@ proc post::run {name body} {
         exit 1
     }
 }
+
+# Least (GHS - VRECT) while LS1 is on (its gate above half of storage): HS must be off then.
+proc post::hs_margin {raw t0 t1} {
+    set t [rawfile::vec $raw time]
+    set gs [measure::difference [rawfile::vec $raw v(ghs)] [rawfile::vec $raw v(vrect)]]
+    set thr [expr {0.5 * [measure::mean $t [rawfile::vec $raw v(vstor)] $t0 $t1]}]
+    return [measure::min_where $t $gs [rawfile::vec $raw v(gls1)] $thr $t0 $t1]
+}

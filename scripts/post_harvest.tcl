@@ -64,8 +64,7 @@ proc main {argv} {
     set dd [expr {$duty / 100.0}]
     set rin_formula [expr {2.0 * $lind / ($dd * $dd * $period)}]
 
-    set gls1 [rawfile::vec $raw v(gls1)]
-    set margin [measure::min_where $t $gs $gls1 [expr {0.5 * [measure::mean $t $vs $t0 $t1]}] $t0 $t1]
+    set margin [post::hs_margin $raw $t0 $t1]
     set lx2 [rawfile::vec $raw v(lx2)]
     set lx2min [measure::worst min [lrange $lx2 [lsearch -bisect -real $t $t0] end]]
 
