@@ -1,7 +1,6 @@
 dpath: forward drop, cut leakage and cold start of the direct charging path (schematic)
 * dpath takes VHI from the real drv (its selector) in every case; drv idles (EN low, CLK low,
-* IBD 100 nA from storage; none in the cold start), its switch outputs unloaded since nothing
-* switches. Copies run side by side in one transient:
+* its switch outputs unloaded since nothing switches). Copies run side by side in one transient:
 *  drop:  storage held at {vdd} through 10 Ohm into 10 nF, CUT low through 1 kOhm,
 *         50, 100 and 200 uA forced into VRECT (100 pF beside it); vdrop = VRECT - VSTOR
 *  leak:  storage held at 3.0 V, CUT high through 1 kOhm (a VSTOR-domain signal),
@@ -9,15 +8,15 @@ dpath: forward drop, cut leakage and cold start of the direct charging path (sch
 *         (forward direction, the case the cut exists for); current drawn through dpath's
 *         VSTOR and VHI pins (VHI comes from storage through drv's selector)
 *  cold:  VRECT from 2.4 V (on at t = 0) through 5 kOhm, storage 10 nF from 0 V, CUT low (storage 0 V means
-*         CUT 0), EN low, no IBD
+*         CUT 0), EN low
 * Leakage and drop are read over 60-100 us, as means.
 
 .include cells/drv.spice
 .include cells/dpath.spice
 
 * one dpath with its VHI source (drv); ammeters on dpath's VSTOR and VHI pins
-.subckt dpbench VR VST CUTI IST IHI IBDI ENI
-Xd clkl ENI VST VR vhi ghs gls1 gls2 IBDI 0 drv
+.subckt dpbench VR VST CUTI IST IHI ENI
+Xd clkl ENI VST VR vhi ghs gls1 gls2 0 drv
 Vclk clkl 0 0
 Vis VST vstp 0
 Vih vhi vhip 0
@@ -29,14 +28,13 @@ Xdp VR vstp vhip CUTI 0 dpath
 Vs vsrc 0 {vdd}
 Rs vsrc VST 10
 Cs VST 0 10n
-Ibd VST ibd 100n
 Vcut cuts 0 0
 Rcut cuts cut 1k
 Ven ens 0 0
 Ren ens en 1k
 If 0 VR {iforce}
 Cr VR 0 100p
-Xb VR VST cut ist ihi ibd en dpbench
+Xb VR VST cut ist ihi en dpbench
 .ends dropcopy
 Xd50 vr50 vs50 dropcopy iforce=50u
 Xd100 vr100 vs100 dropcopy iforce=100u
@@ -47,7 +45,6 @@ Xd200 vr200 vs200 dropcopy iforce=200u
 Vs vsrc 0 {vstor}
 Rs vsrc VST 10
 Cs VST 0 10n
-Ibd VST ibd 100n
 Vcut cuts 0 {vstor}
 Rcut cuts cut 1k
 Ven ens 0 0
@@ -55,7 +52,7 @@ Ren ens en 1k
 Vr vrs 0 {vrect}
 Rr vrs VR 50
 Cr VR 0 1n
-Xb VR VST cut ist ihi ibd en dpbench
+Xb VR VST cut ist ihi en dpbench
 .ends leakcopy
 Xl24 vrl24 vsl24 leakcopy vrect=2.4 vstor=3.0
 Xl00 vrl00 vsl00 leakcopy vrect=0 vstor=3.0
@@ -70,8 +67,7 @@ Vcutc cutcs 0 0
 Rcutc cutcs cutc 1k
 Venc encs 0 0
 Renc encs enc 1k
-Xc vrc vsc cutc istc ihic ibdc enc dpbench
-Ribc ibdc 0 100meg
+Xc vrc vsc cutc istc ihic enc dpbench
 
 .save v(vr50) v(vs50) v(vr100) v(vs100) v(vr200) v(vs200) v(vsc) v(vrc)
 .save i(v.xl24.xb.vis) i(v.xl24.xb.vih) i(v.xl00.xb.vis) i(v.xl00.xb.vih)

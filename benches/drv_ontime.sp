@@ -4,7 +4,7 @@ drv_ontime: drv with its pstage load, on-time at the switches at storage 1.5, 2.
 * from a source through 10 Ohm into 10 nF; VRECT from 1.7 V through 50 Ohm with 1 nF beside it
 * (stand-in for the rectified piezo); CLK a 1 MHz pulse, 20 % low (200 ns at 50 %), 2 ns edges,
 * swing VSS..storage, through 1 kOhm (stand-in for the osc's output stage); EN high through
-* 1 kOhm; IBD 100 nA from storage (stand-in for bias, outside drv's ammeter).
+* 1 kOhm.
 * Levels: a switch is half on at 50 % of its own gate swing (GLS2 at storage/2, GHS at 1.7/2 below
 * VRECT); the on-time is the overlap of the HS and LS2 windows so defined. For break-before-make
 * a switch counts as conducting from 0.5 V of gate drive (GLS1 > 0.5 V, VRECT - GHS > 0.5 V);
@@ -33,9 +33,7 @@ Rclk clks CLKI 1k
 * EN high through 1 kOhm
 Ven ens 0 {vlev}
 Ren ens en 1k
-* IBD: 100 nA drawn from storage
-Ibd VST ibd 100n
-Xd CLKI en vdrv VRN vhi GHS GLS1 GLS2 ibd 0 drv
+Xd CLKI en vdrv VRN vhi GHS GLS1 GLS2 0 drv
 * ammeters on the three gates (gate charge)
 Vg1 GLS1 gls1p 0
 Vg2 GLS2 gls2p 0

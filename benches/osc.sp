@@ -1,6 +1,6 @@
 osc: oscillator block with the bias block on transistors (schematic), storage held at 1.5, 2.0 and 3.0 V
 * Bench of cells/osc.spice. IBO comes from the real bias block (cells/bias.spice, PD low through
-* 1 kOhm; its other outputs IBD and IBP end in diode-connected NMOS as in their receivers). Storage is
+* 1 kOhm; its other output IBP ends in a diode-connected NMOS as in their receivers). Storage is
 * 10 nF fed through 1 Ohm: it rises to 2.0 V in 2 us, ramps to 1.5 V over 27-29 us and to 3.0 V over
 * 48-52 us (storage moves far slower in use; the ramps leave the bias lines time to follow).
 * EN (through 1 kOhm, 10 ns edge) rises at 10 us, after the bias has settled; DUTY (through 1 kOhm,
@@ -23,8 +23,7 @@ Viosc vstor vs_osc 0                 ; ammeter: storage current of osc alone
 * bias, PD low through 1 kOhm
 Vpd   pd_s  0     0
 Rpd   pd_s  pd    1k
-Xbias vstor 0 pd pdh ibo ibd ibp vref rdy bias
-Xibd  ibd ibd 0 0 sg13_hv_nmos w=1u l=2u
+Xbias vstor 0 pd pdh ibo ibp vref rdy bias
 Xibp  ibp ibp 0 0 sg13_hv_nmos w=1u l=2u
 
 * EN and DUTY through 1 kOhm, 10 ns edges, full swing with storage

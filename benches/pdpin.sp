@@ -18,18 +18,16 @@ Cst   vstor 0     10n
 * case 1: open pin
 Cpin  pd1   0     10p
 Ileak vstor pd1   1n
-Xb1   vstor 0 pd1 pdh1 ibo1 ibd1 ibp1 vref1 rdy1 bias
+Xb1   vstor 0 pd1 pdh1 ibo1 ibp1 vref1 rdy1 bias
 Xro1  ibo1 ibo1 0 0 sg13_hv_nmos w=1u l=2u
-Xrd1  ibd1 ibd1 0 0 sg13_hv_nmos w=1u l=2u
 Xrp1  ibp1 ibp1 0 0 sg13_hv_nmos w=1u l=2u
 
 * case 2: pin driven to 3.0 V through 1 kOhm
 Vpd2  pd2_s 0     PWL(0 0 10u 0 10.01u 3.0)
 Vipd  pd2_s pd2_m 0
 Rpd2  pd2_m pd2   1k
-Xb2   vstor 0 pd2 pdh2 ibo2 ibd2 ibp2 vref2 rdy2 bias
+Xb2   vstor 0 pd2 pdh2 ibo2 ibp2 vref2 rdy2 bias
 Xro2  ibo2 ibo2 0 0 sg13_hv_nmos w=1u l=2u
-Xrd2  ibd2 ibd2 0 0 sg13_hv_nmos w=1u l=2u
 Xrp2  ibp2 ibp2 0 0 sg13_hv_nmos w=1u l=2u
 
 .control

@@ -1,7 +1,7 @@
 pgood: bias and pgood blocks on transistors (schematic), PG and OV thresholds on slow storage ramps
 * Storage is driven through 10 Ohm into 10 nF: 0 V to 2.0 V in 200 us (10 mV/us), held at 2.0 V for
 * 30 us, up to 3.4 V at 10 mV/us, then down to 1.0 V at 10 mV/us. PD is held low through 1 kOhm by a
-* host at 0 V. The real bias block feeds IBP, VREF, RDY and PDH; IBO and IBD end in diode-connected
+* host at 0 V. The real bias block feeds IBP, VREF, RDY and PDH; IBO ends in a diode-connected
 * NMOS as in osc and drv. Loads: PG the 1 pF pin, EN and CUT their wire loads plus an estimate of
 * their receivers' gates (osc and drv; the dpath cut driver).
 * Figures: pg_rise_v, pg_fall_v, pg_hyst_v, ov_stop_v, ov_resume_v (storage level at each edge);
@@ -22,12 +22,11 @@ Cst   vstor 0     10n
 Vpd   pd_s  0     0
 Rpd   pd_s  pd    1k
 
-Xbias vstor 0 pd pdh ibo ibd ibp vref rdy bias
+Xbias vstor 0 pd pdh ibo ibp vref rdy bias
 Vipg  vstor vs_pg 0
 Xpg   vs_pg 0 ibp vref rdy pdh pg ov en cut pgood
 
 Xro   ibo ibo 0 0 sg13_hv_nmos w=1u l=2u
-Xrd   ibd ibd 0 0 sg13_hv_nmos w=1u l=2u
 Cpg   pg   0 1p
 Cl_en en   0 60f
 Cl_cu cut  0 130f

@@ -18,15 +18,13 @@ Vib   vst_n vstor 0
 Vpd   pd_s  0     0
 Rpd   pd_s  pd    1k
 
-Xbias vstor 0 pd pdh ibo ibd ibp vref rdy bias
+Xbias vstor 0 pd pdh ibo ibp vref rdy bias
 
 * receivers: diode-connected NMOS as in osc, drv and pgood
 Xro   ibo ibo 0 0 sg13_hv_nmos w=1u l=2u
-Xrd   ibd ibd 0 0 sg13_hv_nmos w=1u l=2u
 Xrp   ibp ibp 0 0 sg13_hv_nmos w=1u l=2u
 * wire loads of the top level (cells/harvester.spice)
 Cw_ibo  ibo  0 25f
-Cw_ibd  ibd  0 30f
 Cw_ibp  ibp  0 15f
 Cw_vref vref 0 15f
 Cw_rdy  rdy  0 15f

@@ -4,7 +4,7 @@
 *   - Beta multiplier in weak inversion (M1, M2, rppd R): I2 = n Vt ln(2K) / R with K = 4 (M2/M1 size)
 *     and a 2:1 PMOS mirror (M3 = 2 units into M1, M4 = 1 unit diode), so ln(2K) = ln 8. I2 = 100 nA
 *     at tt (PTAT), I1 = 200 nA (the branch that ref_start reads).
-*   - IBO, IBD, IBP: one PMOS unit each (copy of M4), 100 nA at tt out of VSTOR into a diode-connected
+*   - IBO, IBP: one PMOS unit each (copy of M4), 100 nA at tt out of VSTOR into a diode-connected
 *     NMOS of the receiving block; no cascodes (at VSTOR = 1.15 V a cascode leaves no headroom).
 *   - VREF (about 0.81 V, flat in temperature, review R2): fractional bandgap without an amplifier.
 *     A PTAT current Ip = 2 I2 is injected at VREF; Rb ties VREF to VSS, Ra ties VREF to the emitter
@@ -30,12 +30,12 @@
 *     inverters to PDH (active high, full swing). PDH high cuts every branch: PB to VSTOR, NB to VSS,
 *     kick disabled, VREF to VSS, RDY low.
 *
-* Ports: VSTOR VSS PD (raw pin, in) PDH (PD buffered, out) IBO IBD IBP (bias currents, out)
+* Ports: VSTOR VSS PD (raw pin, in) PDH (PD buffered, out) IBO IBP (bias currents, out)
 *        VREF (reference, out, high impedance: gates only) RDY (out, full swing)
-* Budget: <= 1 uA at tt, 2.0 V, with the three 100 nA outputs (0.87 uA by bench ref_start);
+* Budget: <= 1 uA at tt, 2.0 V, with the two 100 nA outputs (0.87 uA with a third output, since removed, by bench ref_start);
 *         start-up on a 100 us storage ramp and <= 2 us from PD release; power-down leakage only.
 * Resistors are rppd w=0.5u (about 26 kOhm per 100 squares); values below are at tt.
-.subckt bias VSTOR VSS PD PDH IBO IBD IBP VREF RDY
+.subckt bias VSTOR VSS PD PDH IBO IBP VREF RDY
 * ---- PD pin: pull-down that needs no bias, keeper, buffer ----
 XMlk PD VSS VSS VSS sg13_hv_nmos w=50u l=0.45u ng=5   ; off-state leaker: about 1 nA at 3.0 V fast_hot, pulls an unpowered open pin low
 XMkp PD PDB VSS VSS sg13_hv_nmos w=0.5u l=4u          ; keeper: on while the pin reads low, sinks uA against nA; long so a 1 kOhm driver overrides it
@@ -71,7 +71,6 @@ XMsu PB KG SX VSS sg13_hv_nmos w=1u l=2u              ; kick: 2x the clamp curre
 XMen SX PDB VSS VSS sg13_hv_nmos w=1u l=0.45u         ; kick path open only out of PD
 * ---- bias current outputs ----
 XMo1 IBO PB VSTOR VSTOR sg13_hv_pmos w=4u l=4u        ; IBO: 1 unit, 100 nA at tt
-XMo2 IBD PB VSTOR VSTOR sg13_hv_pmos w=4u l=4u        ; IBD: 1 unit, 100 nA at tt
 XMo3 IBP PB VSTOR VSTOR sg13_hv_pmos w=4u l=4u        ; IBP: 1 unit, 100 nA at tt
 * ---- VREF ----
 XMpa VREF PB VSTOR VSTOR sg13_hv_pmos w=4u l=4u       ; Ip unit: 2 units (200 nA) set the PTAT term with Ra

@@ -8,7 +8,6 @@
 *        GHS    HS gate: VSS when on, VRECT when off
 *        GLS1   LS1 gate: VSTOR when on
 *        GLS2   LS2 gate (switched half): VSTOR when on
-*        IBD    bias input, 100 nA at tt flowing in from bias; ends in a diode-connected nmos
 *        VSS    ground
 *
 * Budget: <= 5 uA from storage at tt, 2.0 V, gate charge included; on-time at the switches
@@ -16,20 +15,21 @@
 * between HS and LS1; HS off with GHS within 0.1 V of VRECT or above whenever it is meant off.
 *
 * Timing. ON = (not CLK) and EN runs down a line of four equal delay units, taps ON0..ON4, each
-* unit d long on both edges (about 3.4 ns at 1.5 V storage and 2.8 ns at 3.0 V, tt); EN gates
-* every output, since with IBD off (power-down) the starved stages hold their levels:
+* unit d long on both edges; EN gates every output:
 *   LS1 on        = EN and not (ON0 or ON4)   off at once on CLK fall, on 4d after CLK rise
 *   HS pull-down  = ON1 or ON3                HS on d after CLK fall, off from 3d after CLK rise
 *   LS2 on        = ON2                       on 2d after CLK fall, off 2d after CLK rise
 * so LS2 is the timing master (HS is on before it and off after it), and its window is CLK low
 * delayed by 2d on both edges: the on-time depends neither on d nor on storage, only on how
-* well the two edges of the line and of the LS2 driver match. Each unit is two current-starved
-* inverters, each followed by a detector and an inverter, so that a rising and a falling edge
-* each pass one slow (starved) and one fast transition of identical stages. The starved
-* currents are copies of IBD (about 1.5 uA, drawn only while a node falls); the dead times are
-* d less the HS stage's delay, and d moves by about 20 % over storage 1.5-3.0 V where a plain
-* inverter delay would move 2.4 times.
-*
+* well the two edges of the line and of the LS2 driver match. Each unit is a pair of identical
+* long-channel inverters, so a rising and a falling edge each pass one rise and one fall of the
+* same two stages: the unit delays both edges alike at any storage level (bench drv_ontime:
+* on-time shift 0.1-0.25 ns over storage 1.5-3.0 V at tt, slow_cold, fast_hot). d itself follows
+* storage as an inverter delay does: the dead times are about 1.0-1.5 ns at 3.0 V and 3.2-5.0 ns
+* at 1.5 V over the three corners (same bench). A first cut used IB-starved units (two starved
+* inverters, detectors and inverters, 24 stages an edge) whose d moved only 20 % with storage;
+* it made the whole-circuit benches three times slower to simulate (docs/design-notes.md).
+
 * HS off level (review R5). HS's final stage sits on VRECT: a pmos pull-up from VRECT whose
 * gate is the output of a level shifter supplied by VRECT too, an nmos
 * pull-down driven from the storage domain, and an nmos from VRECT, also driven from the
@@ -85,36 +85,18 @@ XNB Y B n VN sg13_hv_nmos w=2u l=0.45u
 XNC n C VN VN sg13_hv_nmos w=2u l=0.45u
 .ends drv_oai21
 
-* Current-starved inverter: fast pull-up, pull-down limited to a copy of IBD by XS.
-.subckt drv_si A Y VP VN NB
-* pull-up: 1 um recharges the node in under 1 ns
-XP Y A VP VP sg13_hv_pmos w=1u l=0.4u
-* switch: 1 um, small source so that little charge is shared with the starved node
-XN Y A s VN sg13_hv_nmos w=1u l=0.45u
-* starve: 6u/1u against the 1u/4u diode, about 15x IBD; wider shares more charge with the
-* node at each switch and makes d follow storage (8u: 2.5 ns at 1.5 V, 1.5 ns at 3.0 V)
-XS s NB VN VN sg13_hv_nmos w=6u l=1u
-.ends drv_si
-
-* Delay unit, same delay on both edges: starved inverter, detector, inverter, twice.
-* The detector's weak nmos (0.5u/1u) puts its trip well above mid-supply, near where the
-* starved node's own next stage would switch.
-.subckt drv_dly A Y VP VN NB
-X1 A n1 VP VN NB drv_si
-X2 n1 y1 VP VN drv_inv wn=0.5u wp=1u lnn=1u
-X3 y1 z1 VP VN drv_inv wn=1u wp=2u
-X4 z1 n2 VP VN NB drv_si
-X5 n2 y2 VP VN drv_inv wn=0.5u wp=1u lnn=1u
-X6 y2 Y VP VN drv_inv wn=1u wp=2u
+* Delay unit: two identical inverters, 1u/2u with 2 um channels (a unit is about 1.3 ns at
+* 3.0 V and 3.5 ns at 1.5 V, tt, loaded by the next unit and a logic input). Identical stages
+* make the two edges equal; the long channels set d without a bias current.
+.subckt drv_dly A Y VP VN
+XP1 n1 A VP VP sg13_hv_pmos w=2u l=2u
+XN1 n1 A VN VN sg13_hv_nmos w=1u l=2u
+XP2 Y n1 VP VP sg13_hv_pmos w=2u l=2u
+XN2 Y n1 VN VN sg13_hv_nmos w=1u l=2u
 .ends drv_dly
 
 * ---- the driver ----
-.subckt drv CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 IBD VSS
-
-* Bias: IBD ends in a diode-connected nmos; 1u/4u sits near 0.64 V at 100 nA (tt).
-XMD IBD IBD VSS VSS sg13_hv_nmos w=1u l=4u
-* 150 fF on the bias node holds it against the starved stages' gate kick.
-XCB IBD VSS cap_cmim w=10u l=10u
+.subckt drv CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 VSS
 
 * Input: CLK arrives through the osc's output stage; a small inverter loads it lightly.
 XI0 CLK clkb VSTOR VSS drv_inv wn=1u wp=2u
@@ -124,14 +106,13 @@ XNA clkb EN onb VSTOR VSS drv_nand2
 XI2 onb on0 VSTOR VSS drv_inv wn=1u wp=2u
 
 * Delay line, four equal units (identical instances so that every tap has the same d).
-XD1 on0 on1 VSTOR VSS IBD drv_dly
-XD2 on1 on2 VSTOR VSS IBD drv_dly
-XD3 on2 on3 VSTOR VSS IBD drv_dly
-XD4 on3 on4 VSTOR VSS IBD drv_dly
+XD1 on0 on1 VSTOR VSS drv_dly
+XD2 on1 on2 VSTOR VSS drv_dly
+XD3 on2 on3 VSTOR VSS drv_dly
+XD4 on3 on4 VSTOR VSS drv_dly
 
 * LS2: the timing master, ON2 through a NAND with EN and an inverter. EN gates every output
-* here, not only ON0: with IBD off (power-down) the starved stages cannot fall and the line's
-* taps hold whatever level they had.
+* here, not only ON0, so that no output acts while the line settles after EN changes.
 * 2u/2u NAND: the same rise and fall as the 1.5u/4u inverter it replaced, to within 0.3 ns
 XL2A on2 EN l2b VSTOR VSS drv_nand2
 * final: 6u/15u against LS2's 0.55 pF, edges about 1 ns at 1.5 V

@@ -24,9 +24,9 @@
 .subckt harvester_core PZP PZN LX1 LX2 VS_PS VS_DRV VS_OSC VS_BIAS VS_PG VS_DP VSS PD DUTY PG
 Xrect  PZP PZN VRECT VSS rect
 Xps    VRECT LX1 LX2 VS_PS GHS GLS1 GLS2 VSS pstage
-Xdrv   CLK EN VS_DRV VRECT VHI GHS GLS1 GLS2 IBD VSS drv
+Xdrv   CLK EN VS_DRV VRECT VHI GHS GLS1 GLS2 VSS drv
 Xosc   VS_OSC VSS IBO EN DUTY CLK osc
-Xbias  VS_BIAS VSS PD PDH IBO IBD IBP VREF RDY bias
+Xbias  VS_BIAS VSS PD PDH IBO IBP VREF RDY bias
 Xpg    VS_PG VSS IBP VREF RDY PDH PG OV EN CUT pgood
 Xdp    VRECT VS_DP VHI CUT VSS dpath
 
@@ -45,7 +45,6 @@ Xw_en     EN    VSS cparasitic c=40f    ; pgood to osc and drv, ~250 um
 Xw_cut    CUT   VSS cparasitic c=30f    ; pgood to dpath, ~200 um
 Xw_pdh    PDH   VSS cparasitic c=40f    ; bias to pgood, ~250 um
 Xw_ibo    IBO   VSS cparasitic c=25f    ; bias to osc, ~150 um
-Xw_ibd    IBD   VSS cparasitic c=30f    ; bias to drv, ~200 um
 Xw_ibp    IBP   VSS cparasitic c=15f    ; bias to pgood, ~100 um
 Xw_vref   VREF  VSS cparasitic c=15f    ; bias to pgood, ~100 um
 Xw_rdy    RDY   VSS cparasitic c=15f    ; bias to pgood, ~100 um

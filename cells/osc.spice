@@ -26,7 +26,7 @@
 *        DUTY   raw macro pin: off-state leaker and weak keeper here, open = 20 %
 *        CLK    out to drv, full swing; low = on-phase
 * Budget: <= 4.5 uA from VSTOR at tt, 2.0 V (3.8 uA); comparator delay <= 10 ns (not met: 16-32 ns,
-*         see docs/notes-osc.md; its effect on T stays within +-0.9 %); leakage only
+*         see docs/design-notes.md; its effect on T stays within +-0.9 %); leakage only
 *         when IBO is zero (power-down).
 
 .subckt osc VSTOR VSS IBO EN DUTY CLK

@@ -120,7 +120,8 @@ proc rawfile::read {path} {
 
 proc rawfile::names {raw} { return [dict get $raw names] }
 
-# A node voltage may be written as "v(node)" or, from a `let`, as "node": both are looked up.
+# A node voltage may be written as "v(node)" or, from a `let`, as "node"; a `let` of a current is
+# written as "i(name)": each form is looked up.
 proc rawfile::vec {raw name} {
     set name [string tolower $name]
     set i [lsearch -exact [dict get $raw names] $name]
@@ -129,6 +130,9 @@ proc rawfile::vec {raw name} {
     }
     if {$i < 0} {
         set i [lsearch -exact [dict get $raw names] "v($name)"]
+    }
+    if {$i < 0} {
+        set i [lsearch -exact [dict get $raw names] "i($name)"]
     }
     if {$i < 0} { rawfile::fail [dict get $raw path] "no vector '$name' (has: [join [dict get $raw names] {, }])" }
     return [lindex [dict get $raw cols] $i]

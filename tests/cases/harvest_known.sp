@@ -20,12 +20,16 @@ Vrect vrect 0 1.7
 Vghs ghs 0 PULSE(1.6 0 0 2n 2n 198n 1u)
 Vgls1 gls1 0 PULSE(0 2 210n 2n 2n 776n 1u)
 Vlx2 lx2 0 PULSE(0 -0.5 300n 10n 10n 50n 1u)
-Vzi zi 0 PULSE(0 -2.97m 200n 10n 10n 100n 1u)
-Vzj zj 0 PULSE(0 -30u 200n 10n 10n 100n 1u)
+* The ZCS currents come from ammeters, so that their vectors are currents as the IP's device
+* currents are (ngspice writes them as i(zcs_ids), i(zcs_isb)).
+Izi 0 zi PULSE(0 -2.97m 200n 10n 10n 100n 1u)
+Vzi zi 0 0
+Izj 0 zj PULSE(0 -30u 200n 10n 10n 100n 1u)
+Vzj zj 0 0
 .control
 tran 1n 160u 0 1n
-let zcs_ids = v(zi)
-let zcs_isb = v(zj)
+let zcs_ids = i(vzi)
+let zcs_isb = i(vzj)
 write harvest_known.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(ghs) v(vrect) v(gls1) v(lx2) zcs_ids zcs_isb
 .endc
 .end

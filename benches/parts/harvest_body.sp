@@ -1,0 +1,37 @@
+* Body of the harvest benches (harvest, harvest30_*): the whole harvester on transistors with the
+* bench piezo and inductor, storage held at vst, DUTY at dhi; the deck that includes it sets
+* .param vst, dhi, ipk and tpz. It writes harvest.raw for scripts/post_harvest.tcl.
+.include cells/harvester.spice
+.include benches/parts/piezo.sp
+.include benches/parts/inductor.sp
+
+* Storage: 10 nF held at vst by a source through 1 Ohm; it rises from 0 V in 5 us at power-up.
+Vhold vhold 0     PWL(0 0 5u {vst})
+Rhold vhold vst_n 1
+Cst   vst_n 0     10n
+Vist  vst_n vstor 0                 ; ammeter: current from storage into the macro
+
+* PD low and DUTY at dhi (0: low, 20 %; 1: high, 30 %, from a host that follows storage), each
+* through 1 kOhm; PG loaded by 1 pF.
+Vpd   pd_s  0     0
+Rpd   pd_s  pd    1k
+Vdu   du_s  0     PWL(0 0 5u {vst*dhi})
+Rdu   du_s  duty  1k
+Cpg   pg    0     1p
+
+Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
+
+.control
+set num_threads=1
+save v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(lx1) v(lx2) v(xdut.xcore.ghs) v(xdut.xcore.vrect) v(xdut.xcore.gls1) v(xdut.xcore.gls2)
+* the ZCS's channel current and its source-well junction current (design review R9)
+save @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[ids] @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[isb]
+tran 2n 150u 0 10n uic
+let ghs = v(xdut.xcore.ghs)
+let vrect = v(xdut.xcore.vrect)
+let gls1 = v(xdut.xcore.gls1)
+let gls2 = v(xdut.xcore.gls2)
+let zcs_ids = @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[ids]
+let zcs_isb = @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[isb]
+write harvest.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1 gls2 v(lx1) v(lx2) zcs_ids zcs_isb
+.endc

@@ -1,0 +1,328 @@
+# Design notes
+
+Each design failure met while building the macro: what failed, its cause and its fix, block by
+block, then the whole circuit. Figures name the run that made them: `signoff sim` of a bench at a
+corner, or an exploratory ngspice run of the block's cell file where no bench is named.
+
+## rect
+
+1. **Bench load drew current from VRECT while the converter was meant to be off (Rin ~2.2 kOhm).**
+   The bench converter's high-side NMOS switch had its gate at 0 V when off; while the freewheel
+   diode pulled its source (LX1) to about -0.5 V the switch conducted from VRECT, so the piezo saw
+   about 2.2 kOhm (229 uW, 1.1 V peak) instead of 5 kOhm. Cause: a bench artifact (the real high
+   side is a PMOS held at VRECT). Fix: the bench switch gates swing -2 V to 5 V.
+
+2. **Leakage out of VRECT is largest at low VRECT.** With the piezo idle at fast_hot, VRECT held at
+   0.3 V draws 390 nA through the bridge (both halves in weak conduction in series), 30 nA at
+   1.0 V, 54 nA at 3.0 V. It is a sink: VRECT settles where it balances what leaks into VRECT from
+   storage (dpath cut, drv, pstage), so the rectifier adds no storage current of its own in
+   power-down; the sources of that leakage set it. Not changed (longer channels would cost
+   conduction at 1.0 V slow_cold).
+
+Sizes: PMOS 2000 um, NMOS 800 um, minimum L: 17 + 13 Ohm at 1.0 V slow_cold, about 7 Ohm in the
+path at 1.74 V tt. Loss by bench rect (20 %, 5 kOhm design): 15.0 uW tt, 17.7 uW slow_cold,
+12.9 uW fast_hot. In a 30 % variant of the same bench (not kept), 21.4 uW tt and 23.6 uW slow_cold.
+
+## pstage
+
+Failures met while sizing pstage, with cause and fix. Losses are schematic: drv driving pstage,
+storage held at 2.0 V, VRECT held at 0.5-1.74 V, averaged over a 1.74 V sine (tt, 20 %).
+
+1. **Switch losses 22.3 uW against 20 uW.** HS at 840 um lost 10.5 uW: its drive is VRECT, and over
+   the sine most of the charge passes at 1.0-1.5 V of gate drive. Fix: HS 1200 um (35 Ohm at VRECT
+   1.0 V slow_cold, 7.4 Ohm at 1.74 V tt). HS 5.8 uW + LS1 4.9 uW + LS2 6.3 uW = 17.0 uW. The extra gate
+   charge comes from VRECT (3.7 pC a cycle at 1.7 V), not from storage.
+
+2. **Power-down leakage 31 nA from pstage alone** (storage 3.0 V, ff, 85 C), against 40 nA for all
+   switch and driver leakage. Cause: the 1600 um ZCS is off with Vgs = 0 and 3 V across it, 2.1 nA per
+   100 um. Fix: ZCS 1000 um; pstage now 19 nA, drv 2 nA, dpath 1.3 nA. The ZCS drop loss rises by about
+   2 uW (56 uW of the 70).
+
+3. **Listed, not fixed: LX2 rings below VSS.** After the ZCS stops, LX2 falls from storage + 0.6 V and
+   rings through VSS; LS2's drain junction and the pair's reverse conduction clamp it at -0.43 V
+   (fast_hot) to -0.61 V (slow_cold). At 3.0 V storage that puts 3.43-3.61 V on the ZCS's gate-source
+   and the upper LS2's gate-drain for tens of ns a cycle, above the 3.3 V rating (the kit's own SOA
+   check, off by default, flags 3.0 V). The damping switch the architecture allows would stop the
+   swing; it needs a detector for the end of the discharge, since a fixed delay misses short
+   discharges. The ZCS's source-well junction is no problem: under 0.01 % of the ZCS current
+   (R9 allows 2 %).
+
+## drv
+
+Failures met while designing drv, with cause and fix. Figures are schematic, from benches/drv_ontime.sp
+unless another run is named.
+
+1. **Unit delay 11 ns, dead times 8-15 ns.** The first delay line (starve 2.5u/1u, detector 2u/0.5u
+   with a 2 um long nmos) gave d = 11 ns; the HS-off to LS1-on gap of 8.5 ns at 1.5 V storage carries
+   the full inductor current through LS1's drain junction (0.7 V x 3.3 mA), about 19 uW at the piezo
+   peak. Cause: 0.7 uA of starve current into about 8 fF. Fix: starve 6u/1u (about 1.6 uA), detector
+   1u/0.5u with a 1 um nmos: d = 3.4 ns at 1.5 V, 2.8 ns at 3.0 V (tt). Tried and dropped: starve 8u/1u
+   (the switch's source shares charge with the node and d falls from 2.5 to 1.5 ns over storage), and
+   the starve device above the switch (rising and falling delays 10 ns against 4 ns).
+
+2. **VHI sagged below both rails (review R5 reproduced).** With the HS pre-driver on VHI, VRECT 1.7 V
+   and storage 1.5 V, VHI sat at 1.17-1.42 V: the cross-coupled selector floats there and even the
+   pre-driver's 0.2 pC a cycle drags it down; the level shifter on the sagging rail also slowed HS by
+   several ns. Fix: HS's whole path moved off VHI. The pull-up pmos and its level shifter are supplied
+   by VRECT; the pull-down and a VRECT-side nmos are driven from the storage domain. VHI keeps only
+   dpath's static loads and now stays within 2 mV of max(VRECT, VSTOR) in the bench.
+
+3. **Dead time HS off to LS1 on only 0.6 ns at 3.0 V storage.** The HS-off path (level shifter, two
+   VRECT-side buffers, a 30 um pull-up, then HS's Miller plateau while LX1 falls from VRECT to -0.7 V)
+   took 2.5 ns after ON3, against d + LS1's driver. Fix: the latch drives the pull-up's gate directly
+   (buffers removed), pull-up 80 um, pull-down 14 um: the least dead time is 1.76 ns (slow_cold),
+   1.90 ns (tt), 1.99 ns (fast_hot).
+
+4. **GHS 0.32 V below VRECT while LS1 was on, at VRECT 0.7-0.8 V.** Found with VRECT swept 0 -> 2.2 ->
+   0 V under switching (storage 1.5 and 3.0 V). The pull-up's Vgs is -VRECT, so near 0.7 V it is weak
+   during HS's Miller plateau, and the nmos from VRECT came on only with LS1 (ON4). Fix: that nmos
+   (10 um) now switches with the pull-up command at ON3. Worst over the sweep: -0.05 V at 3.0 V storage,
+   -0.03 V at 1.5 V (tt).
+
+5. **Cold start: GHS lagged a rising VRECT by 0.12 V below 0.75 V.** The storage-missing detector and
+   the VRECT-side latch are subthreshold there, the latch leaned to "pull-up released", and the pull-up's
+   gate couples to VRECT. Fix: 75 fF from lsa to VRECT (lsa follows the ramp, XP2 stays off) and an
+   nmos keeper on lsy gated by lsa. Worst now -0.084 V at VRECT 0.55 V (0.12 V/us ramp), where HS
+   cannot conduct.
+
+6. **LS2 and HS's pull-down on in power-down.** With IBD off, the starved stages cannot pull down and
+   the line's taps keep whatever level they had; EN gated only ON0, so GLS2 sat at storage and GHS at
+   VSS with EN low. Fix: EN gates every output (NAND for LS2, OAI21 for the two HS commands, the NOR3
+   of LS1). Checked: EN low holds GLS1, GLS2 < 1 uV and VRECT - GHS < 1 uV with CLK running; the first
+   on-phase after EN rises is whole (200.6 ns); EN falling mid on-phase ends it.
+
+7. **GHS kicked 0.13 V below VRECT at LS1's turn-on, slow_cold, VRECT 0.5-0.7 V.** Found in the
+   VRECT sweep at ss, -40 C. Where VRECT is too low for HS to have carried current, LX1 still sits at
+   VRECT when LS1 turns on; a 10 um final pmos on GLS1 swung LX1 to VSS in 0.2 ns and HS's gate-drain
+   capacitance pulled GHS down for 0.3 ns. Fix: LS1's final pmos 10 -> 5 um (turn-on about 2 ns at
+   1.5 V) and the VRECT-side nmos 10 -> 20 um. Worst over the sweep now -0.076 V (ss), -0.056 V (tt),
+   -0.046 V (ff).
+
+Open: the dead time comes from IBD, which the bench holds at 100 nA at every corner; bias's real
+spread moves d, and the dead times with it (the on-time does not depend on d).
+
+## osc
+
+Runs quoted here are exploratory ngspice runs of cells/osc.spice (corners as signoff defines them)
+unless a bench is named. "Delay part" is T minus the ramp time (VH - VL over the measured CT slopes),
+as a share of T.
+
+1. **First comparator far too slow for the ramps (delay part 42 % of T).** A PMOS pair into a
+   mirror-loaded high-impedance node, then a wide NMOS gain stage (4u/2u): CT overshot VH by 52 mV
+   and undershot VL by 32 mV (td1 ~ 50 ns, td2 ~ 120 ns). Cause: the ramps are slow (1 mV/ns at
+   VH, 0.25 mV/ns at VL); every high-impedance node sat at a rail for the whole phase and had to
+   integrate back through large gate capacitance. Fix: small input and load devices, the first
+   stage's output O1 limited to the tail voltage (never to storage), an NMOS gain stage that trips
+   at a Vgs, and a clamp switched in during the discharge phase only, which holds O1 just above
+   the trip point so that it does not travel back from the tail level.
+
+2. **Switched Id kicked its own mirror: duty 22 % instead of 20 %.** Id was switched on and off
+   each cycle at the NMOS mirror output; each turn-on lifted the ND gate line through the output
+   devices' channel charge (20 um long devices in triode while off), and Id started 17 % high and
+   decayed over the discharge. Fix: Id is always on while enabled, Ic is 10 units steered into CT
+   or to VSS, so the capacitor charges with Ic - Id and discharges with Id; duty = Id / Ic =
+   2/10 or 3/10 (20.18 % and 30.18 % at tt).
+
+3. **A current-mirror OTA drew three times its tail.** With the pair steered to one side for most
+   of the period, its mirror branch and output branch both carried the full tail: 4.8 uA for the
+   block at tt, 2.0 V. Fix: a five-transistor stage (mirror load, one output node); 3.8 uA now.
+
+4. **Window clamps on O1 cost the gain, and the low clamp had no headroom.** A follower low clamp
+   needs its gate at two Vgs (about 1.35 V), which the bias branch above it cannot reach at 1.5 V
+   slow_cold; and clamps close to the trip point on both sides turned O1 into a low-gain node, so
+   the gain stage moved slowly. Fix: no low clamp; one high clamp, switched in only while
+   discharging, about 0.15 V above the trip point.
+
+5. **The delay part spread 10 to 17 % over corners with a fixed 100 nA bench IBO.** Cause: the
+   comparator's gm against the timing R C moves with temperature and the rppd corner. With the real
+   bias block (IBO = n Vt ln 8 / R from a weak-inversion beta multiplier) the comparator's gm goes
+   as 1/R and the spread is 9.3 to 11.3 % (tt, slow_cold, fast_hot at 1.5, 2.0 and 3.0 V), i.e.
+   T's delay part within +-0.9 %. The bench therefore feeds IBO from cells/bias.spice.
+
+6. **Minimum-size mirror loads gave a -51 mV offset with CT near 0 V, and a runt first pulse.** On
+   a wake (EN following the bias's RDY 0.6-1.4 us after PD release) the taps were still near 0 V;
+   the 0.3 um loads ran at high current density, DA1 rose to a Vgs that left M1 in triode, and the
+   comparator decided "CT > REF" with CT 30 mV below REF: a 13-18 ns first CLK low. Fix: 1 um
+   loads (offset within 1 mV from 0.1 V up) and O1 held low while EN is low. Still open: with EN
+   tied to RDY the first CLK low is 57-68 % of the steady one (the PB and ND lines and the string
+   are still settling, and the bias's IBO overshoots on its start-up); later pulses are full.
+
+7. **Idle unit 3 of Id rode up to storage; a DUTY edge at 3.0 V stalled the solver.** At 20 % the
+   third Id unit was left open, its drain went to storage, and the DUTY transmission gate dumped
+   that node onto the ND line: at fast_hot, 3.0 V the osc bench stopped with "timestep too small"
+   (reported at the bias block's PNP). Fix: at 20 % the unit goes to VSS (100 nA) and its drain
+   stays near 0 V.
+
+8. **Bench: storage steps of 1.5 V in 1 us disturbed the bias lines.** f at 3.0 V read 2.6 % low
+   2.5 us after such a step. Storage moves far slower in use; the bench now ramps it over 2-4 us
+   and measures 3.5 us or more after the ramp. Also, `meas ... integ` cannot read a vector made
+   with `let` in ngspice 45, so the duty is 1 - mean(CLK)/storage over whole periods (edges ~2 ns).
+
+Not met: comparator delay <= 10 ns. td1 (CT crossing VH to the end of the charge current) is
+16-17 ns at every corner and storage level; td2 (CT crossing VL) is 15-32 ns, longer at 3.0 V
+(the gain stage's 400 nA pull-up has further to go). Their effect on T, which is what the
+architecture books, stays within +-0.9 % (item 5). Halving them would take about three times the
+comparator current (design review R10 estimates 8-10 uA for 5 ns), beyond the 4.5 uA budget.
+
+## bias
+
+Failures met while designing cells/bias.spice, each with its cause and fix. Figures are from
+exploratory ngspice runs of the block (tt 27 C; ss -40 C; ff 85 C) unless a bench is named.
+
+### RDY as a ratio of two copies could not tell "off" from "on"
+- Failed: RDY compared a PMOS copy of the loop current with an NMOS copy of the same loop. On a
+  100 us storage ramp (tt) RDY floated near VSTOR/2 while the loop was still off, the start-up
+  pull-up (gated by RDY) stayed off, and the loop started only at 1.64 V.
+- Cause: in weak inversion every copy scales with the same exponential, so at leakage level the
+  comparison reads as it does in operation; the zero state is not a ratio.
+- Fix: the loop-running test compares a PMOS copy (I2/4) with a replica of M1 that has its own rppd
+  degeneration Rr (2.7 R): the replica wins at low current, the copy above about half the final
+  current, an absolute threshold. The compare nodes get small cmim so they start in the not-ready
+  state on a ramp.
+
+### A hard start-up kick overshot VREF and the outputs
+- Failed: an NMOS from PB to VSS gated at VSTOR level pulled PB to 0.1 V; VREF overshot to 1.8 V (tt)
+  and 2.7 V (ff), IBO peaked at 10 uA, VREF took about 10 us to settle. A weaker kick (longer device)
+  took 2.8 us at ss -40 C. A follower kick into NB, stopped by an NB-gated discharge, ended before the
+  loop latched: 14 us at ss -40 C.
+- Cause: a MOS kick current spreads by more than 20x over corners and supply; VREF, with its
+  distributed rppd capacitance (about 1.6 pF), integrates whatever the copies deliver during the kick.
+- Fix: the kick current comes from a clamp diode fed through 1 MOhm of rppd and is mirrored 2x onto
+  PB (0.7-2.5 uA over corners); VREF is held at VSS while the kick runs, then 4 more PMOS units boost
+  it until it is up; VREF then comes up 4-9 % high and settles within a few us. RDY (seen as EN with
+  PG latched high) after PD release: 0.8 us tt, 1.5 us ss -40 C, 0.7 us ff 85 C.
+
+### RDY rose at storage levels where VREF had collapsed
+- Failed: on a falling storage level RDY stayed high down to 0.8 V (ss -40 C) with VREF at 0.44 V,
+  below the divided storage level that pgood compares it with (review R3 in reverse).
+- Cause: at low VSTOR the mirror into M1 runs in triode, which makes the replica test read "running".
+- Fix: RDY also requires VREF to be up: a PMOS copy (I2/8) against an NMOS gated by VREF (trips at
+  0.4-0.63 V over corners; VREF is 0.81 V).
+
+### ngspice stalled at logic edges, reported at the PNP
+- Failed: "timestep too small, trouble with ...pnpmpa" in pgood runs (tt at the OV resume edge,
+  fast_hot at the PG fall edge, and elsewhere), always at a comparator or latch edge of pgood.
+- Analysis: a plain junction diode in place of the PNP stalled too; ideal resistors in place of the
+  rppd Ra did not; an ideal VREF at pgood's comparators did not; more NR iterations (itl4) did not
+  help; a tighter charge tolerance (chgtol=1e-16) or rshunt=1e12 did. The root cause was not found.
+- Fix (kept together): 97 fF cmim on the emitter, Ra's end 1 on the emitter, a quarter PMOS unit
+  (25 nA) fed straight into the emitter, and in pgood a 0.1 MOhm / 55 fF filter between VREF and the
+  comparators. The block benches also set `.options chgtol=1e-16`; with the final cells the
+  fast_hot pgood run that had stalled also finishes without it.
+
+## pgood
+
+Failures met while designing cells/pgood.spice, each with its cause and fix. Figures are from
+exploratory ngspice runs with the real bias block unless a bench is named.
+
+### The divider's own RC and a slow comparator pushed OV resume below 3.0 V
+- Failed: on the 10 mV/us ramps of bench pgood, OV resume read 2.967 V (limit >= 3.0 V) at tt, and
+  every threshold moved with the ramp direction.
+- Cause: the 10 MOhm rppd divider carries about 1.8 pF of its own, so its taps lagged storage by
+  1.9 us (PG tap) and 2.8 us (OV tap); the first comparator (4u/2u pair, 25 nA tail) lagged another
+  5 us at the OV tap. VREF also moves 0.37 % with a 10 mV/us storage ramp (accepted).
+- Fix: cmim from the divider top to each tap (1.1 pF, 0.2 pF) cancels the divider's delay (and puts
+  the taps back at once on PD release); the comparator pair is 2u/1u with a 50 nA tail, its loads
+  1u/1u. Segments re-centred afterwards (bench pgood, tt: rise 1.36, fall 1.19, stop 3.16,
+  resume 3.09 V).
+
+### Outputs sat at half of storage at power-up
+- Failed: while storage rose through 0.3-0.5 V, PG, EN and CUT sat near VSTOR/2 (PG 0.25 V at
+  0.48 V storage).
+- Cause: below about 0.5 V the hv logic carries fA-pA and cannot keep up with a 10 mV/us ramp; its
+  nodes follow their junction capacitances to VSTOR and VSS.
+- Fix: 24 fF cmim from each low-going output to VSS and from its complement to VSTOR. pg_early_v is
+  now 2-3 mV (bench pgood, all three corners).
+
+### A leakage-referenced storage detector tripped too low at fast_hot
+- Failed: with a long PMOS as the pull-up of the detector node, the clear level was 1.16 V (tt) but
+  0.53 V at ff 85 C, below BIAS's minimum supply.
+- Cause: a comparison of two leakage-level currents cancels the thresholds; what is left is a PTAT
+  term, the wrong way round for a level that must follow Vtp + Vtn.
+- Fix: a 2 MOhm rppd pull-up against the mirrored stack current: clear level 1.09 V tt, 1.35 V
+  slow_cold, 0.83 V fast_hot (bench pgood), above the storage level at which BIAS starts on a ramp
+  (0.83, 1.12, 0.68 V) and below 1.5 V.
+
+### A long ARM delay made PG rise 12-20 us after PD release
+- Failed: ARM (the latch enable) waited 10-18 us after RDY for VREF to settle. Where PG was never
+  high before PD (storage brought up with PD high, as in the wakeup bench), PG and EN would rise
+  only 12-20 us after PD release, against the 5 us of the wake row.
+- Cause: the wait was sized for VREF to settle from below.
+- Fix: after PD release VREF comes up 4-9 % high (bias holds it at VSS during its kick, then boosts
+  it), and a high VREF only delays a PG rise or an OV trip, so ARM now follows RDY by 0.2-0.4 us.
+  EN after PD release, PG low before: 1.0 us tt, 1.8 us ss -40 C, 0.9 us ff 85 C; PG high before:
+  0.8, 1.5, 0.7 us, with PG staying high.
+
+### Comparator kick-back on VREF stalled the solver
+- See bias above ("ngspice stalled at logic edges"): pgood now takes VREF through 0.1 MOhm
+  and 55 fF.
+
+### Listed, not fixed: the storage-low clear is slow at 0.6 V, ss -40 C
+- Storage at 2.0 V with PG high, PD high, storage falling to 0.6 V, then PD released: PG clears and
+  CUT falls within 10 us (tt, fast_hot) but 146 us (ss, -40 C) after PD release, since at 0.6 V and
+  -40 C the logic runs far in subthreshold. It does clear; other levels were not run.
+
+## dpath
+
+Failures met while designing dpath, with cause and fix. Figures are schematic, benches/dpath.sp.
+
+1. **Drop 0.90 V at 200 uA, slow_cold** (0.82 V at 100 uA) with a 200 um diode, over the 0.8 V of
+   review R8. Cause: the diode's well is on VHI, so it gets no forward body bias and drops about |Vtp|
+   plus its overdrive (the ZCS, well on storage below its source, drops 0.2 V less at equal current).
+   Fix: width, for weak inversion: 800 um gave 0.80 V, 1600 um 0.77 V; 2400 um gives 0.74 V at 200 uA
+   and 0.70 V at 100 uA (slow_cold). Cut leakage stays 1.3 nA at 3.0 V, fast_hot, since the 60 um cut
+   switch is in series.
+
+2. **Bench: cold start did not start from 0 V.** Storage set by .ic started at 0.26 V once drv and
+   pstage shared the deck (the operating point did not hold the node). Fix: the 2.4 V source switches
+   on over 1 us at t = 0, so storage starts at 0 V with no initial condition.
+
+3. **Bench: "timestep too small" at slow_cold** in the cold-start copy near 23 us (storage 0.57 V, where
+   the storage-domain gates of drv come alive), with a 100 ns print step (100 ns largest step).
+   Fix: 50 ns.
+
+## Whole circuit
+
+### ngspice stopped with "timestep too small" a few microseconds into every whole-circuit bench
+- Failed: harvest, rin_span, coldstart, wakeup and ctrl stopped between 4 and 15 us at tt
+  ("Timestep too small ... trouble with" the bias PNP, node pzn or node vst_n, whichever device or
+  node last failed its test), with the options of the block benches (gear, reltol=1e-4). The
+  block benches had run.
+- Analysis (exploratory runs of benches/harvest.sp at tt, with a debugging wrapper around the kit's
+  psp103.osdi that printed each device evaluated at a node voltage beyond 4-6 V): at the failing
+  edge a Newton iterate put internal logic nodes at 4-26 V (the series nodes of the oscillator's
+  NOR gates, the pgood EN inverter, the drv logic) and the iterates then oscillated or diverged.
+  The kit's PSP103 has no voltage limiting ($limit), and ngspice's OSDI interface evaluates each
+  device at the last iterate (CKTrhsOld), also when it retries a time point at a smaller step after
+  a failed one: once an iterate has diverged, every retry starts from it, down to the minimum step.
+  So any Newton failure is fatal; the steps at logic edges must be small enough that Newton never
+  fails. The same stall with the PNP replaced by a MOS diode (it then named node pzn or vst_n),
+  with the piezo idle, and without pstage and drv (osc, bias and pgood alone) showed that neither
+  the PNP nor the power stage causes it. Options that did not help: reltol=1e-3 or 3e-4, trtol=3
+  or 12, abstol/vntol relaxed, gmin=1e-10, trap, a 2-4 ns step limit, itl4 (no effect), KLU,
+  newtrunc (ignored by this ngspice build). What held through 30 us (and 150 us, below): a charge
+  tolerance chgtol=1e-15 with reltol=1e-4 and gear, which keeps the steps at the few-fF logic nodes
+  small; so did trtol=1 (slower) and reltol=1e-3 with trtol=0.7.
+- Fix: signoff/harvester.toml sets "method=gear reltol=1e-4 chgtol=1e-15" for every bench.
+- Cost: about 1,600 time points a 1 us switching cycle, 3.3 Newton iterations each, 1.7 ms an
+  iteration (379 PSP devices): 150 us of harvest took about 27 minutes on one thread. The 24-stage
+  starved delay line of drv was a third of that (below).
+
+### drv drew 51 uA in power-down at fast_hot
+- Failed: pd_current 59,912 nA at fast_hot (signoff run in CI; then `signoff sim ... pdown
+  --corner fast_hot`); per-block ammeters put 51 uA in drv.
+- Cause: with IBD off in power-down, the starved inverters of the delay line could not pull their
+  nodes down; nodes floated to mid-supply and the following inverters drew crowbar current.
+- Fix: a bypass nmos on each starved node while EN is low brought pd_current to 25.1 nA
+  (`signoff sim signoff/harvester.toml pdown --corner fast_hot`). The starved line was then
+  replaced (below), which leaves no bias-dependent node in drv.
+
+### The starved delay line made the whole-circuit benches three times slower to simulate
+- Failed: each CLK edge ran down 24 stages of the delay line, each stage 10-50 time points at the
+  small steps the solver needs (above); 20 us of harvest at tt took 283 s, against 174 s with
+  the line cut to two inverters a unit (exploratory runs, tt, chgtol=1e-15).
+- Fix: each unit is now a pair of identical 1u/2u inverters with 2 um channels; both edges pass one
+  rise and one fall of the same stages, so the on-time stays CLK low (bench drv_ontime: shift
+  0.11 ns tt, 0.25 ns slow_cold, 0.02 ns fast_hot, against +-4 ns). The dead times now follow
+  storage like any inverter delay: 1.0-1.5 ns at 3.0 V and 3.2-5.0 ns at 1.5 V over the three
+  corners (same bench), against 1.7-2.7 ns for the starved line; IBD is gone from bias and drv.
