@@ -17,10 +17,10 @@ and the storage capacitor are off-chip.
  PZN ─┘                │                          [LS1 nmos]                  [LS2 2 nmos]                     │ (storage,
                        ├──[dpath: cut pmos + diode pmos, wells on VHI]───────────────────────────────────────┤  1.5-3.0 V)
                        └──[VHI = max(VRECT, VSTOR)]                                                        │
-  VSTOR ─[bias: beta multiplier, rppd, PNP-based flat VREF, start-up, RDY; PD pin keeper]─ IBO IBD IBP VREF RDY PDH
+  VSTOR ─[bias: beta multiplier, rppd, PNP-based flat VREF, start-up, RDY; PD pin keeper]─ IBO IBP VREF RDY PDH
          [pgood: PG and OV comparators on one divider, PG latch, storage-low clear]─ PG, EN, CUT
          [osc: cmim relaxation oscillator, 1 MHz, duty 20/30 % by charge balance; DUTY pin keeper]─ CLK
-         [drv: IBD-starved delay line, LS2 the timing master, HS stage on VRECT]─ GHS GLS1 GLS2
+         [drv: delay line of symmetric inverter pairs, LS2 the timing master, HS stage on VRECT]─ GHS GLS1 GLS2
 ```
 
 Ports: PZP PZN (transducer), LX1 LX2 (inductor), VSTOR, VSS, PD (in, active high), DUTY (in: 0 = 20 %,

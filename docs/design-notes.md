@@ -303,7 +303,12 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   newtrunc (ignored by this ngspice build). What held through 30 us (and 150 us, below): a charge
   tolerance chgtol=1e-15 with reltol=1e-4 and gear, which keeps the steps at the few-fF logic nodes
   small; so did trtol=1 (slower) and reltol=1e-3 with trtol=0.7.
-- Fix: signoff/harvester.toml sets "method=gear reltol=1e-4 chgtol=1e-15" for every bench.
+- Fix: signoff/harvester.toml sets "method=gear reltol=5e-5 chgtol=1e-15" for every bench. With
+  reltol=1e-4 and chgtol=1e-15 harvest ran 150 us at tt, slow_cold and fast_hot, but coldstart at
+  tt stalled at 95.9 us, 4 us after PG rose (`signoff sim ... coldstart --corner tt`); the same deck
+  ran past that edge to 120 us with chgtol=1e-16, with trtol=3, or with reltol=5e-5, the fastest
+  of the three (9.6 against 10.1-10.3 minutes; exploratory runs). On 30 us of harvest at tt,
+  reltol=5e-5 cost about 1.2 times the time of reltol=1e-4.
 - Cost: about 1,600 time points a 1 us switching cycle, 3.3 Newton iterations each, 1.7 ms an
   iteration (379 PSP devices): 150 us of harvest took about 27 minutes on one thread. The 24-stage
   starved delay line of drv was a third of that (below).

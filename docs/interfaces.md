@@ -23,9 +23,9 @@ first-cut table of the architecture, the reason is given here and in docs/design
 |---|---|---|
 | rect | PZP PZN VRECT VSS | gate cross-coupled, 2 PMOS (wells on VRECT) + 2 NMOS |
 | pstage | VRECT LX1 LX2 VSTOR GHS GLS1 GLS2 VSS | HS well on VRECT, not VHI (a well on VHI starves HS of overdrive at 30 % and high storage); LS2 two NMOS in series, upper gate on VSTOR (LX2 reaches storage plus the ZCS drop) |
-| drv | CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 IBD VSS | makes VHI; GHS low = HS on |
+| drv | CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 VSS | makes VHI; GHS low = HS on |
 | osc | VSTOR VSS IBO EN DUTY CLK | DUTY is the raw pin: its pull-down and keeper are here; makes its own VH, VL from IBO through rppd, so that DUTY can switch the tap |
-| bias | VSTOR VSS PD PDH IBO IBD IBP VREF RDY | PD is the raw pin: its pull-down and keeper are here; PDH is PD buffered, active high |
+| bias | VSTOR VSS PD PDH IBO IBP VREF RDY | PD is the raw pin: its pull-down and keeper are here; PDH is PD buffered, active high |
 | pgood | VSTOR VSS IBP VREF RDY PDH PG OV EN CUT | EN = RDY and PG and not OV and not PDH; CUT = PG or PDH |
 | dpath | VRECT VSTOR VHI CUT VSS | conducts with no supply; CUT high cuts it |
 
@@ -33,8 +33,9 @@ first-cut table of the architecture, the reason is given here and in docs/design
 
 - On-time at the switches, the time HS and LS2 both conduct, equals CLK low within +-4 ns over
   VSTOR 1.5 to 3.0 V (a fixed offset common to both levels is allowed and books as duty).
-- HS and LS1 never conduct together (break-before-make); the dead time comes from an IBD-starved
-  delay, so it does not follow storage.
+- HS and LS1 never conduct together (break-before-make); the dead time is one unit of a delay line
+  of symmetric inverter pairs, so it follows storage as an inverter delay does (about 1.0-1.5 ns
+  at 3.0 V, 3.2-5.0 ns at 1.5 V, bench drv_ontime at tt, slow_cold and fast_hot).
 - HS is off with GHS within 0.1 V of VRECT or above, whenever LS1 is on and whenever EN is low.
 - EN low: HS, LS1 and LS2 off; osc holds its capacitor at VL with CLK high, so that the first
   on-phase after EN rises is whole.
