@@ -15,7 +15,7 @@ CORNER ?= tt
 .PHONY: harvest sim test test-scripts signoff clean
 
 harvest:
-	$(SIGNOFF) sim signoff/harvester.toml harvest --corner tt
+	$(SIGNOFF) sim signoff/harvester.toml harvest --corner tt --samples 0
 
 sim:
 	$(SIGNOFF) sim signoff/harvester.toml $(BENCH) --corner $(CORNER)

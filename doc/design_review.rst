@@ -33,9 +33,10 @@ VRECT and is off (about 4e8 Ohm) with its well on 3.0 V; at tt with the well on 
 against 19 Ohm. So Rin at 30 % would follow storage, as the case said.
 
 Answer: the high side's well is on VRECT (cells/pstage.spice); LX1 does not rise above VRECT in DCM.
-Its off level stays at or above VRECT (drv's final HS stage runs on VRECT). The bench harvest30 runs
-the 30 % mode at storage 1.5, 2.0 and 3.0 V, with rows harvest30_rin_1v5, _2v0, _3v0 (1.54-3.08 kOhm)
-at every corner.
+Its off level stays at or above VRECT (drv's final HS stage runs on VRECT). The benches
+harvest30_1v5, harvest30_2v0 and harvest30_3v0 run the 30 % mode at storage 1.5, 2.0 and 3.0 V, with
+rows harvest30_rin_1v5, _2v0, _3v0 (1.54-3.08 kOhm); CI runs them at tt (each is a 150 us
+whole-circuit run), and the other corners stand on signoff/pending.
 
 3. LX2 overstresses the low-side charge switch at the top of the storage range
 ------------------------------------------------------------------------------

@@ -194,6 +194,14 @@ lassign [run_script post_span.tcl [file join $work k] 1v5 2v0 3v0] code out
 result span_runs [expr {$code == 0}] $out
 expect_figures span $out {rin_kohm_1v5 4.0 0.005 rin_kohm_2v0 5.0 0.005 rin_kohm_3v0 4.4 0.005
     p_net_uw_1v5 75.0 0.005 p_net_uw_2v0 100.0 0.005 p_net_uw_3v0 150.0 0.005 shift_pct 25.0 0.01}
+# The 1.5 V run also holds the gates, as the IP's rin_span bench writes them (gls1 through a `let`):
+# its HS off margin must be printed, the other levels' not.
+if {[regexp {hs_off_margin_v_1v5 = (\S+)} $out -> m]} {
+    result span_hs_off_margin [expr {abs($m + 0.1) < 0.002}] "got $m, want -0.100"
+} else {
+    result span_hs_off_margin 0 "hs_off_margin_v_1v5 not printed"
+}
+result span_hs_off_only_where_saved [expr {![string match *hs_off_margin_v_2v0* $out]}] "printed for a run without gates"
 # The same three runs named in the other order: the span must not depend on it.
 lassign [run_script post_span.tcl [file join $work k] 3v0 2v0 1v5] code out
 expect_figures span_reversed $out {shift_pct 25.0 0.01}

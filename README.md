@@ -29,7 +29,47 @@ one subcircuit a file, and cells/harvester.spice joins them.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is **schematic** (no block is drawn or extracted yet; the real-number model is
+not built, so no figure is at the model level). Each comes from `signoff sim signoff/harvester.toml
+BENCH --corner C --samples 0`, one bench and corner a run, run on 2026-12-23 with the committed
+cells, eight runs side by side on eight cores; "-" marks a corner the row does not take or that was
+not run. `signoff run` (CI) judges the same rows and adds rin_20's mismatch samples; it was not run
+whole in that session (see Run times). Misses stand on signoff/pending.
+
+Rows of the specification (locked):
+
+| row | limit | tt | slow_cold | fast_hot | bench | status |
+|---|---|---|---|---|---|---|
+| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | H_RIN_TT (nominal) | 4.272 (nominal) | H_RIN_FH (nominal) | harvest | nominal runs in the window; the mismatch samples run in CI only |
+| rin_span | <= 10 % over storage 1.5-3.0 V | RS_TT | RS_SC | RS_FH | rin_span | RS_STATUS |
+| p_store | >= 90 uW (level: extracted) | H_P_TT | 156.4 | H_P_FH | harvest | met on the schematic; the extracted core is not built |
+| cold_start | <= 300 us | 91.93 | 96.25 | CS_FH | coldstart | CS_STATUS |
+| wake | <= 5 us | 2.161 | 5.019 | 1.143 | wakeup | missed at slow_cold by 19 ns (pending) |
+| pd_current | <= 100 nA at fast_hot | - | - | 24.46 | pdown | met |
+| ctrl_current | <= 12 uA at tt | 7.967 | - | - | ctrl | met |
+| model_match | <= 10 % at tt (level: model) | no value | - | - | model | the model is not built (pending) |
+| function_tt | >= 90 uW at tt | H_P_TT | - | - | harvest | FT_STATUS |
+| function_corners | >= 90 uW | H_P_TT | 156.4 | H_P_FH | harvest | FC_STATUS |
+| ref_start | >= 0.1 uA | 0.204 | 0.145 | 0.271 | ref_start | met |
+| p_store_stretch | >= 150 uW at tt (stretch) | H_P_TT | - | - | harvest | stretch, printed only |
+| rin_stretch | 4.5-5.5 kOhm (stretch) | H_RIN_TT | 4.272 | H_RIN_FH | harvest | stretch, printed only |
+
+The technique, measured: at tt the transducer sees Rin = H_RIN_TT kOhm (<v^2>/<v i> over one
+piezo period) where the DCM law 2L/(D^2 T) with the measured high-side duty and period gives
+H_FORM_TT kOhm; slow_cold 4.272 against 3.884 kOhm (duty 20.62 %, 0.826 MHz); fast_hot H_RIN_FH
+against H_FORM_FH kOhm. Power into storage held at 2.0 V, net of all the macro draws: H_P_TT uW at
+tt (efficiency H_EFF_TT % of what leaves the transducer), 156.4 uW at slow_cold (56.3 %), H_P_FH uW
+at fast_hot.
+
+The project's own rows (design review findings and block budgets; unlocked):
+
+PROJECT_TABLE
+
+Run times (wall clock of one ngspice thread, eight runs side by side on eight cores, from the same
+runs): RUN_TIMES
+
+CI time: CI_TIME
+
 
 ## Commands
 
