@@ -49,7 +49,8 @@ Answer: LS2 is two NMOS in series, the upper gate on storage. The same bench rea
 on the upper and 2.40 V on the lower device (rows stress_ls2u, stress_ls2l). The same bench found
 what the case did not name: after the ZCS stops, LX2 rings below VSS (to -0.43 to -0.61 V) and the
 ZCS's gate-source and the upper LS2's gate-drain then see 3.4-3.6 V at 3.0 V storage (rows stress_zcs,
-stress_ls2u_gd). That part is still open and stands on signoff/pending; a damping switch that turns
+stress_ls2u_gd); the bench ovp at tt reads storage minus LX2 at 3.746 V up to the OV stop (row
+ovp_zcs_stress). That part is still open and stands on signoff/pending; a damping switch that turns
 on at the end of the discharge is the likely cure.
 
 4. The off-state pull-down does not hold an open PD pin low in the cold

@@ -40,40 +40,100 @@ Rows of the specification (locked):
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | H_RIN_TT (nominal) | 4.272 (nominal) | H_RIN_FH (nominal) | harvest | nominal runs in the window; the mismatch samples run in CI only |
-| rin_span | <= 10 % over storage 1.5-3.0 V | RS_TT | RS_SC | RS_FH | rin_span | RS_STATUS |
-| p_store | >= 90 uW (level: extracted) | H_P_TT | 156.4 | H_P_FH | harvest | met on the schematic; the extracted core is not built |
-| cold_start | <= 300 us | 91.93 | 96.25 | CS_FH | coldstart | CS_STATUS |
+| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.733 (nominal) | 4.272 (nominal) | not measured | harvest | nominal runs in the window; the mismatch samples run in CI only |
+| rin_span | <= 10 % over storage 1.5-3.0 V | not measured (150 min time-out) | 1.71 | not measured (150 min time-out) | rin_span | met at slow_cold; tt and fast_hot passed the 150 min time-out of that session |
+| p_store | >= 90 uW (level: extracted) | 172.9 | 156.4 | not measured | harvest | met on the schematic; the extracted core is not built |
+| cold_start | <= 300 us | 91.93 | 96.25 | not measured | coldstart | met at tt and slow_cold; fast_hot not measured (90 min time-out, then rerun unfinished) |
 | wake | <= 5 us | 2.161 | 5.019 | 1.143 | wakeup | missed at slow_cold by 19 ns (pending) |
 | pd_current | <= 100 nA at fast_hot | - | - | 24.46 | pdown | met |
 | ctrl_current | <= 12 uA at tt | 7.967 | - | - | ctrl | met |
 | model_match | <= 10 % at tt (level: model) | no value | - | - | model | the model is not built (pending) |
-| function_tt | >= 90 uW at tt | H_P_TT | - | - | harvest | FT_STATUS |
-| function_corners | >= 90 uW | H_P_TT | 156.4 | H_P_FH | harvest | FC_STATUS |
+| function_tt | >= 90 uW at tt | 172.9 | - | - | harvest | met |
+| function_corners | >= 90 uW | 172.9 | 156.4 | not measured | harvest | met at the corners measured |
 | ref_start | >= 0.1 uA | 0.204 | 0.145 | 0.271 | ref_start | met |
-| p_store_stretch | >= 150 uW at tt (stretch) | H_P_TT | - | - | harvest | stretch, printed only |
-| rin_stretch | 4.5-5.5 kOhm (stretch) | H_RIN_TT | 4.272 | H_RIN_FH | harvest | stretch, printed only |
+| p_store_stretch | >= 150 uW at tt (stretch) | 172.9 | - | - | harvest | stretch, printed only |
+| rin_stretch | 4.5-5.5 kOhm (stretch) | 4.733 | 4.272 | not measured | harvest | stretch, printed only |
 
-The technique, measured: at tt the transducer sees Rin = H_RIN_TT kOhm (<v^2>/<v i> over one
+The technique, measured: at tt the transducer sees Rin = 4.733 kOhm (<v^2>/<v i> over one
 piezo period) where the DCM law 2L/(D^2 T) with the measured high-side duty and period gives
-H_FORM_TT kOhm; slow_cold 4.272 against 3.884 kOhm (duty 20.62 %, 0.826 MHz); fast_hot H_RIN_FH
-against H_FORM_FH kOhm. Power into storage held at 2.0 V, net of all the macro draws: H_P_TT uW at
-tt (efficiency H_EFF_TT % of what leaves the transducer), 156.4 uW at slow_cold (56.3 %), H_P_FH uW
-at fast_hot.
+4.542 kOhm (duty 20.93 %, 0.995 MHz); slow_cold 4.272 against 3.884 kOhm (duty 20.62 %,
+0.826 MHz). Power into storage held at 2.0 V, net of all the macro draws: 172.9 uW at tt
+(efficiency 58.7 % of what leaves the transducer), 156.4 uW at slow_cold (56.3 %). The fast_hot
+harvest run was still going when these results were taken.
 
 The project's own rows (design review findings and block budgets; unlocked):
 
-PROJECT_TABLE
+| row | figure | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| zcs_well | harvest.zcs_well_pct | <= 2 % | 0.00081 | 6e-05 | not run | met where run |
+| hs_off_2v0 | harvest.hs_off_margin_v | >= -0.1 V | -0.0717 | -0.0836 | not run | met where run |
+| hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | not run | -0.2115 (miss) | not run | miss (pending) |
+| hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | not run | -0.0254 | not run | met where run |
+| harvest30_rin_1v5 | harvest30_1v5.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.778 | - | - | met where run |
+| harvest30_rin_2v0 | harvest30_2v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.791 | - | - | met where run |
+| harvest30_rin_3v0 | harvest30_3v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | not run | - | - | not run in this session |
+| coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 91.93 | - | - | met where run |
+| restart | restart.t_start_us | <= 300 us | not run | - | - | not run in this session |
+| ovp | ovp.vstor_max_v | <= 3.3 V | 3.175 | - | - | met where run |
+| ovp_zcs_stress | ovp.vmax_zcs_rev_v | <= 3.3 V | 3.746 (miss) | - | - | miss (pending) |
+| ovp_hs_stress | ovp.vmax_hs_v | <= 3.3 V | 2.639 | - | - | met where run |
+| osc_duty20_1v5 | osc.duty_pct_1v5 | >= 19.6 and <= 20.4 % | 20.22 | 20.09 | 20.32 | met where run |
+| osc_duty30_1v5 | osc.duty_pct_1v5_d30 | >= 29.4 and <= 30.6 % | 30.35 | 30.11 | 30.42 | met where run |
+| osc_duty20_2v0 | osc.duty_pct_2v0 | >= 19.6 and <= 20.4 % | 20.19 | 20.08 | 20.29 | met where run |
+| osc_duty30_2v0 | osc.duty_pct_2v0_d30 | >= 29.4 and <= 30.6 % | 30.19 | 30.04 | 30.31 | met where run |
+| osc_duty20_3v0 | osc.duty_pct_3v0 | >= 19.6 and <= 20.4 % | 20.15 | 20.03 | 20.25 | met where run |
+| osc_duty30_3v0 | osc.duty_pct_3v0_d30 | >= 29.4 and <= 30.6 % | 30.19 | 30.05 | 30.29 | met where run |
+| osc_f20 | osc.f_mhz_2v0 | >= 0.8 and <= 1.25 MHz | 0.995 | 0.826 | 1.214 | met where run |
+| osc_f30 | osc.f_mhz_2v0_d30 | >= 0.8 and <= 1.25 MHz | 0.998 | 0.829 | 1.217 | met where run |
+| osc_current | osc.i_osc_ua | <= 4.5 uA | 3.813 | 2.716 (not a corner of the row) | 5.079 (not a corner of the row) | met where run |
+| drv_ontime | drv_ontime.ontime_shift_abs_ns | <= 4 ns | 0.106 | 0.245 | 0.02 | met where run |
+| drv_hs_off | drv_ontime.hs_off_margin_v | >= -0.1 V | -0.00759 | -0.0147 | -0.00607 | met where run |
+| drv_current | drv_ontime.i_drv_ua | <= 5 uA | 2.853 | 2.630 (not a corner of the row) | 3.089 (not a corner of the row) | met where run |
+| drv_gate_charge | drv_ontime.qg_pc | <= 3 pC | 2.416 | 2.437 (not a corner of the row) | 2.400 (not a corner of the row) | met where run |
+| stress_ls2u | drv_ontime.vds_max_ls2u_v | <= 3.3 V | 1.499 | 1.674 | 1.329 | met where run |
+| stress_ls2l | drv_ontime.vds_max_ls2l_v | <= 3.3 V | 2.280 | 2.154 | 2.401 | met where run |
+| stress_ls1 | drv_ontime.vds_max_ls1_v | <= 3.3 V | 1.696 | 1.696 | 1.696 | met where run |
+| stress_hs | drv_ontime.vds_max_hs_v | <= 3.3 V | 2.458 | 2.481 | 2.439 | met where run |
+| stress_zcs | drv_ontime.vds_max_zcs_v | <= 3.3 V | 3.523 (miss) | 3.613 (miss) | 3.431 (miss) | miss (pending) |
+| stress_ls2u_gd | drv_ontime.vgd_max_ls2u_v | <= 3.3 V | 3.523 (miss) | 3.613 (miss) | 3.431 (miss) | miss (pending) |
+| dpath_drop | dpath.vdrop_v_200ua | <= 0.8 V | 0.595 | 0.739 | 0.448 | met where run |
+| dpath_cut_leak | dpath.i_cut_na | <= 10 nA | 0.0095 | 2.51e-05 | 1.292 | met where run |
+| rect_loss | rect.loss_uw | <= 20 uW | 14.61 | 17.02 (not a corner of the row) | 12.65 (not a corner of the row) | met where run |
+| pg_rise | pgood.pg_rise_v | >= 1.3 and <= 1.42 V | 1.360 | 1.352 | 1.366 | met where run |
+| pg_fall | pgood.pg_fall_v | >= 1.15 V | 1.194 | 1.186 | 1.200 | met where run |
+| pg_hyst | pgood.pg_hyst_v | >= 0.15 V | 0.166 | 0.166 | 0.166 | met where run |
+| ov_stop | pgood.ov_stop_v | >= 3.05 and <= 3.3 V | 3.159 | 3.144 | 3.174 | met where run |
+| ov_resume | pgood.ov_resume_v | >= 3 V | 3.095 | 3.084 | 3.109 | met where run |
+| pg_early | pgood.pg_early_v | <= 0.2 V | 0.00235 | 0.00316 | 0.00228 | met where run |
+| pgood_current | pgood.i_pgood_ua | <= 0.5 uA | 0.344 | 0.27 (not a corner of the row) | 0.431 (not a corner of the row) | met where run |
+| pd_open | pdpin.pd_open_v | <= 0.2 V | 4.37e-05 | 5.61e-05 | 3.4e-05 | met where run |
+| pd_pulldown | pdpin.i_pdpull_na | <= 20 nA | 0.00347 | 1.23e-05 | 0.719 | met where run |
+| bias_current | ref_start.i_bias_ua | <= 1 uA | 0.772 | 0.551 (not a corner of the row) | 1.027 (not a corner of the row) | met where run |
+
+Rows marked "(not a corner of the row)" are taken at tt only; signoff sim printed the other corners.
+hs_off_1v5 and hs_off_3v0 at slow_cold were read by scripts/post_span.tcl from that run's raw files,
+after its fix (the run's own post step had printed no margin).
 
 Run times (wall clock of one ngspice thread, eight runs side by side on eight cores, from the same
-runs): RUN_TIMES
+runs): harvest (150 us) 48 min at slow_cold; harvest30_1v5 58 min at tt; rin_span (three
+harvest runs in one) 150 min at slow_cold, and more than 150 min at tt and fast_hot (time-out);
+coldstart (400 us) 82 min tt, 74 min slow_cold; coldstart_pdopen 81 min tt; wakeup 4.4-6.6 min;
+osc 4.6-5.5 min; drv_ontime 2.2-3.6 min; pgood 1.4-1.5 min; dpath, rect under 1 min; ref_start and
+pdpin 5 s. Design review R13 asks for at most 3 minutes a long run: not met (review-R13 on
+signoff/pending). The cost is time points: about 1,300 a switching cycle at the small steps the
+solver needs at logic edges (docs/design-notes.md, whole circuit), each Newton iteration
+evaluating 329 PSP devices.
 
-CI time: CI_TIME
+CI time: not measured: `.ci/run` was not run whole on this design. Adding the run times above
+for one pass of every bench and corner, plus rin_20's 24 mismatch samples at the harvest bench's
+time, gives about five hours on eight cores (an estimate from these runs, not a measurement),
+against the 30-minute aim. The last CI run on record (an earlier design, whose whole-circuit
+benches stopped early with solver failures) took 9 min 32 s and failed.
 
 
 ## Commands
 
-    make harvest    # the main bench (harvest) at the typical corner, on transistors
+    make harvest    # the main bench (harvest) at the typical corner, on transistors (about 50 min)
     make test       # the measurement scripts' tests, then `signoff run` on each configuration
 
 `make sim BENCH=name CORNER=slow_cold` runs any bench of signoff/harvester.toml at one corner.

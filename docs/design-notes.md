@@ -331,3 +331,28 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   0.11 ns tt, 0.25 ns slow_cold, 0.02 ns fast_hot, against +-4 ns). The dead times now follow
   storage like any inverter delay: 1.0-1.5 ns at 3.0 V and 3.2-5.0 ns at 1.5 V over the three
   corners (same bench), against 1.7-2.7 ns for the starved line; IBD is gone from bias and drv.
+
+### Open: GHS kicked 0.21 V below VRECT at 1.5 V storage, slow_cold
+- Failed: hs_off_margin_v_1v5 = -0.2115 V (row hs_off_1v5, limit -0.1 V) from the raw files of
+  `signoff sim signoff/harvester.toml rin_span --corner slow_cold`; -0.084 V at 2.0 V and -0.025 V
+  at 3.0 V in the same run.
+- Cause (read from the figures, not yet from waveforms): when LS1 turns on, LX1 falls and HS's
+  gate-drain capacitance pulls GHS down; drv's holder that ties GHS to VRECT (XFT) has its gate
+  on the storage domain, so at 1.5 V storage it has least drive.
+- Not fixed; on signoff/pending.
+
+### Open: the first gate pulse after power-down is short at slow_cold
+- Failed: wake = 5.019 us at slow_cold (limit 5 us; `signoff sim ... wakeup --corner slow_cold`).
+- Seen (exploratory rerun of that deck with internal nodes saved): PD released at 20.0 us, RDY at
+  21.54 us, EN at 21.90 us, first LS2 pulse 21.92-22.12 us: 202 ns against a steady 247 ns, under
+  the 90 % that the figure asks, so a later pulse counts. Cause of the short first pulse not yet
+  found.
+- Not fixed; on signoff/pending.
+
+### Bench time-outs under load
+- Failed: with eight runs side by side on eight cores, harvest (150 us) took 48 minutes at
+  slow_cold and passed a 60-minute time-out at tt and fast_hot; rin_span (three harvest runs in
+  one) passed 150 minutes at tt and fast_hot; coldstart at fast_hot and restart passed 90 minutes
+  (`signoff sim` runs of 2026-12-23).
+- Fix: longer bench time-outs in signoff/harvester.toml (harvest 120, rin_span 360, coldstart and
+  the other 300-450 us benches 240 minutes). The run length itself is review-R13 on pending.
