@@ -34,14 +34,14 @@ not built, so no figure is at the model level). Each comes from `signoff sim sig
 BENCH --corner C --samples 0`, one bench and corner a run, run on 2026-12-23 with the committed
 cells, eight runs side by side on eight cores; "-" marks a corner the row does not take or that was
 not run. `signoff run` (CI) judges the same rows and adds rin_20's mismatch samples; it was not run
-whole in that session (see Run times). Misses stand on signoff/pending.
+whole on 2026-12-23 (see Run times). Misses stand on signoff/pending.
 
 Rows of the specification (locked):
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
 | rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.733 (nominal) | 4.272 (nominal) | not measured | harvest | nominal runs in the window; the mismatch samples run in CI only |
-| rin_span | <= 10 % over storage 1.5-3.0 V | not measured (150 min time-out) | 1.71 | not measured (150 min time-out) | rin_span | met at slow_cold; tt and fast_hot passed the 150 min time-out of that session |
+| rin_span | <= 10 % over storage 1.5-3.0 V | not measured (150 min time-out) | 1.71 | not measured (150 min time-out) | rin_span | met at slow_cold; tt and fast_hot passed their 150 min time-out on 2026-12-23 |
 | p_store | >= 90 uW (level: extracted) | 172.9 | 156.4 | not measured | harvest | met on the schematic; the extracted core is not built |
 | cold_start | <= 300 us | 91.93 | 96.25 | not measured | coldstart | met at tt and slow_cold; fast_hot not measured (90 min time-out, then rerun unfinished) |
 | wake | <= 5 us | 2.161 | 5.019 | 1.143 | wakeup | missed at slow_cold by 19 ns (pending) |
@@ -65,15 +65,15 @@ The project's own rows (design review findings and block budgets; unlocked):
 
 | row | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| zcs_well | harvest.zcs_well_pct | <= 2 % | 0.00081 | 6e-05 | not run | met where run |
-| hs_off_2v0 | harvest.hs_off_margin_v | >= -0.1 V | -0.0717 | -0.0836 | not run | met where run |
-| hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | not run | -0.2115 (miss) | not run | miss (pending) |
-| hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | not run | -0.0254 | not run | met where run |
+| zcs_well | harvest.zcs_well_pct | <= 2 % | 0.00081 | 6e-05 | not measured | met where run |
+| hs_off_2v0 | harvest.hs_off_margin_v | >= -0.1 V | -0.0717 | -0.0836 | not measured | met where run |
+| hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | not measured | -0.2115 (miss) | not measured | miss (pending) |
+| hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | not measured | -0.0254 | not measured | met where run |
 | harvest30_rin_1v5 | harvest30_1v5.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.778 | - | - | met where run |
 | harvest30_rin_2v0 | harvest30_2v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.791 | - | - | met where run |
-| harvest30_rin_3v0 | harvest30_3v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | not run | - | - | not run in this session |
+| harvest30_rin_3v0 | harvest30_3v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.772 | - | - | met where run |
 | coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 91.93 | - | - | met where run |
-| restart | restart.t_start_us | <= 300 us | not run | - | - | not run in this session |
+| restart | restart.t_start_us | <= 300 us | not measured | - | - | not measured on 2026-12-23 |
 | ovp | ovp.vstor_max_v | <= 3.3 V | 3.175 | - | - | met where run |
 | ovp_zcs_stress | ovp.vmax_zcs_rev_v | <= 3.3 V | 3.746 (miss) | - | - | miss (pending) |
 | ovp_hs_stress | ovp.vmax_hs_v | <= 3.3 V | 2.639 | - | - | met where run |
