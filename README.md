@@ -40,33 +40,33 @@ Rows of the specification (locked):
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.733 (nominal) | 4.272 (nominal) | not measured | harvest | nominal runs in the window; the mismatch samples run in CI only |
+| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.733 (nominal) | 4.272 (nominal) | 5.496 (nominal) | harvest | nominal runs in the window; the mismatch samples run in CI only |
 | rin_span | <= 10 % over storage 1.5-3.0 V | not measured (150 min time-out) | 1.71 | not measured (150 min time-out) | rin_span | met at slow_cold; tt and fast_hot passed their 150 min time-out on 2026-12-23 |
-| p_store | >= 90 uW (level: extracted) | 172.9 | 156.4 | not measured | harvest | met on the schematic; the extracted core is not built |
+| p_store | >= 90 uW (level: extracted) | 172.9 | 156.4 | 178.4 | harvest | met on the schematic; the extracted core is not built |
 | cold_start | <= 300 us | 91.93 | 96.25 | not measured | coldstart | met at tt and slow_cold; fast_hot not measured (90 min time-out, then rerun unfinished) |
 | wake | <= 5 us | 2.161 | 5.019 | 1.143 | wakeup | missed at slow_cold by 19 ns (pending) |
 | pd_current | <= 100 nA at fast_hot | - | - | 24.46 | pdown | met |
 | ctrl_current | <= 12 uA at tt | 7.967 | - | - | ctrl | met |
 | model_match | <= 10 % at tt (level: model) | no value | - | - | model | the model is not built (pending) |
 | function_tt | >= 90 uW at tt | 172.9 | - | - | harvest | met |
-| function_corners | >= 90 uW | 172.9 | 156.4 | not measured | harvest | met at the corners measured |
+| function_corners | >= 90 uW | 172.9 | 156.4 | 178.4 | harvest | met |
 | ref_start | >= 0.1 uA | 0.204 | 0.145 | 0.271 | ref_start | met |
 | p_store_stretch | >= 150 uW at tt (stretch) | 172.9 | - | - | harvest | stretch, printed only |
-| rin_stretch | 4.5-5.5 kOhm (stretch) | 4.733 | 4.272 | not measured | harvest | stretch, printed only |
+| rin_stretch | 4.5-5.5 kOhm (stretch) | 4.733 | 4.272 | 5.496 | harvest | stretch, printed only |
 
 The technique, measured: at tt the transducer sees Rin = 4.733 kOhm (<v^2>/<v i> over one
 piezo period) where the DCM law 2L/(D^2 T) with the measured high-side duty and period gives
 4.542 kOhm (duty 20.93 %, 0.995 MHz); slow_cold 4.272 against 3.884 kOhm (duty 20.62 %,
-0.826 MHz). Power into storage held at 2.0 V, net of all the macro draws: 172.9 uW at tt
-(efficiency 58.7 % of what leaves the transducer), 156.4 uW at slow_cold (56.3 %). The fast_hot
-harvest run was still going when these results were taken.
+0.826 MHz); fast_hot 5.496 against 5.377 kOhm (duty 21.26 %, 1.215 MHz). Power into storage held
+at 2.0 V, net of all the macro draws: 172.9 uW at tt (efficiency 58.7 % of what leaves the
+transducer), 156.4 uW at slow_cold (56.3 %), 178.4 uW at fast_hot (60.3 %).
 
 The project's own rows (design review findings and block budgets; unlocked):
 
 | row | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| zcs_well | harvest.zcs_well_pct | <= 2 % | 0.00081 | 6e-05 | not measured | met where run |
-| hs_off_2v0 | harvest.hs_off_margin_v | >= -0.1 V | -0.0717 | -0.0836 | not measured | met where run |
+| zcs_well | harvest.zcs_well_pct | <= 2 % | 0.00081 | 6e-05 | 0.00456 | met where run |
+| hs_off_2v0 | harvest.hs_off_margin_v | >= -0.1 V | -0.0717 | -0.0836 | -0.0441 | met where run |
 | hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | not measured | -0.2115 (miss) | not measured | miss (pending) |
 | hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | not measured | -0.0254 | not measured | met where run |
 | harvest30_rin_1v5 | harvest30_1v5.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.778 | - | - | met where run |
