@@ -32,7 +32,7 @@
 *
 * Ports: VSTOR VSS PD (raw pin, in) PDH (PD buffered, out) IBO IBP (bias currents, out)
 *        VREF (reference, out, high impedance: gates only) RDY (out, full swing)
-* Budget: <= 1 uA at tt, 2.0 V, with the two 100 nA outputs (0.87 uA with a third output, since removed, by bench ref_start);
+* Budget: <= 1 uA at tt, 2.0 V, with the two 100 nA outputs (0.77 uA at tt by bench ref_start);
 *         start-up on a 100 us storage ramp and <= 2 us from PD release; power-down leakage only.
 * Resistors are rppd w=0.5u (about 26 kOhm per 100 squares); values below are at tt.
 .subckt bias VSTOR VSS PD PDH IBO IBP VREF RDY

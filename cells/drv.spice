@@ -29,7 +29,7 @@
 * at 1.5 V over the three corners (same bench). A first cut used IB-starved units (two starved
 * inverters, detectors and inverters, 24 stages an edge) whose d moved only 20 % with storage;
 * it made the whole-circuit benches three times slower to simulate (docs/design-notes.md).
-
+*
 * HS off level (review R5). HS's final stage sits on VRECT: a pmos pull-up from VRECT whose
 * gate is the output of a level shifter supplied by VRECT too, an nmos
 * pull-down driven from the storage domain, and an nmos from VRECT, also driven from the
@@ -85,9 +85,11 @@ XNB Y B n VN sg13_hv_nmos w=2u l=0.45u
 XNC n C VN VN sg13_hv_nmos w=2u l=0.45u
 .ends drv_oai21
 
-* Delay unit: two identical inverters, 1u/2u with 2 um channels (a unit is about 1.3 ns at
-* 3.0 V and 3.5 ns at 1.5 V, tt, loaded by the next unit and a logic input). Identical stages
-* make the two edges equal; the long channels set d without a bias current.
+* Delay unit: two identical inverters. Identical stages make the two edges equal (each edge
+* passes one rise and one fall of the same pair); pmos twice the nmos width for near-equal rise and
+* fall. The 2 um channels set d without a bias current: 1.2 um gave dead times of 0.1-0.3 ns at
+* 3.0 V in exploratory drv_ontime runs (too little against HS's ~1 ns gate edge), 2 um gives 1.0-1.5 ns at 3.0 V and 3.2-5.0 ns
+* at 1.5 V (bench drv_ontime, tt, slow_cold, fast_hot).
 .subckt drv_dly A Y VP VN
 XP1 n1 A VP VP sg13_hv_pmos w=2u l=2u
 XN1 n1 A VN VN sg13_hv_nmos w=1u l=2u

@@ -120,9 +120,10 @@ harvest runs in one) 150 min at slow_cold, and more than 150 min at tt and fast_
 coldstart (400 us) 82 min tt, 74 min slow_cold; coldstart_pdopen 81 min tt; wakeup 4.4-6.6 min;
 osc 4.6-5.5 min; drv_ontime 2.2-3.6 min; pgood 1.4-1.5 min; dpath, rect under 1 min; ref_start and
 pdpin 5 s. Design review R13 asks for at most 3 minutes a long run: not met (review-R13 on
-signoff/pending). The cost is time points: about 1,300 a switching cycle at the small steps the
-solver needs at logic edges (docs/design-notes.md, whole circuit), each Newton iteration
-evaluating 329 PSP devices.
+signoff/pending). The cost is time points: 1,265 in one switching cycle at tt (an exploratory 16 us harvest
+run with reltol=1e-4, chgtol=1e-15, 11-15 us read), at the small steps the solver needs at logic edges
+(docs/design-notes.md, whole circuit), each Newton iteration evaluating the 329 PSP devices of
+cells/ (counted from the netlists).
 
 CI time: not measured: `.ci/run` was not run whole on this design. Adding the run times above
 for one pass of every bench and corner, plus rin_20's 24 mismatch samples at the harvest bench's
