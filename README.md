@@ -33,8 +33,10 @@ Every figure below is **schematic** (no block is drawn or extracted yet; the rea
 not built, so no figure is at the model level). Each comes from `signoff sim signoff/harvester.toml
 BENCH --corner C --samples 0`, one bench and corner a run, run on 2026-12-23 with the committed
 cells, eight runs side by side on eight cores; "-" marks a corner the row does not take or that was
-not run. `signoff run` (CI) judges the same rows and adds rin_20's mismatch samples; it was not run
-whole on 2026-12-23 (see Run times). Misses stand on signoff/pending.
+not run. CI (`make test`) runs signoff/harvester_ci.toml: every locked row at every corner, one run
+a bench and corner; the whole sign-off signoff/harvester.toml (`make signoff`) adds rin_20's mismatch
+samples, rin_span and the long project rows, and takes several hours (see Run times). Misses stand on
+signoff/pending.
 
 Rows of the specification (locked):
 
@@ -135,7 +137,12 @@ benches stopped early with solver failures) took 9 min 32 s and failed.
 ## Commands
 
     make harvest    # the main bench (harvest) at the typical corner, on transistors (about 50 min)
-    make test       # the measurement scripts' tests, then `signoff run` on each configuration
+    make test       # the scripts' tests, then `signoff run signoff/harvester_ci.toml` (about 1.5 h)
+
+`make signoff` runs the whole sign-off, signoff/harvester.toml: CI's rows plus rin_20's 24 mismatch
+samples, rin_span and the project's 150-450 us whole-circuit rows (signoff/parts/rows_long.toml),
+several hours on eight cores. CI's copy of the locked rows, signoff/parts/ci_rows.toml, is generated
+from the locked limits by scripts/ci_rows.py, and `make test` checks that it is unchanged.
 
 `make sim BENCH=name CORNER=slow_cold` runs any bench of signoff/harvester.toml at one corner.
 
@@ -151,6 +158,7 @@ installs what it uses, runs `make test`, prints signoff/pending and ends with "N
 - scripts/: the Tcl measurement scripts (product code): raw-file reader, Rin over a whole piezo period,
   power into storage, high-side duty and frequency, worst-case picks, start-up and wake-up times.
 - tests/: the scripts' tests (`make test`), with their generating decks in tests/cases/.
-- signoff/: the configuration, the locked limits (an equal copy) and the pending list.
+- signoff/: the whole configuration (harvester.toml), CI's part of it (harvester_ci.toml), their
+  shared benches and rows (parts/), the locked limits (an equal copy) and the pending list.
 - docs/: interfaces, the design review table (review.md) and the design notes; doc/design_review.rst
   holds the second review's cases.
