@@ -35,17 +35,19 @@ BENCH --corner C --samples 0`, one bench and corner a run, run on 2026-12-23 wit
 cells, eight runs side by side on eight cores; "-" marks a corner the row does not take or that was
 not run. CI (`make test`) runs signoff/harvester_ci.toml: every locked row at every corner, one run
 a bench and corner; the whole sign-off signoff/harvester.toml (`make signoff`) adds rin_20's mismatch
-samples, rin_span and the long project rows, and takes several hours (see Run times). Misses stand on
-signoff/pending.
+samples, rin_span and the long project rows, and takes several hours (see Run times). The CI run of
+2026-12-23 on a clean clone gave the same figures where they were compared (harvest at each corner,
+coldstart at tt and slow_cold, wakeup, pdown, ctrl, ref_start, stress_zcs), and cold_start at
+fast_hot, which no earlier run had finished. Misses stand on signoff/pending.
 
 Rows of the specification (locked):
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.733 (nominal) | 4.272 (nominal) | 5.496 (nominal) | harvest | nominal runs in the window; the mismatch samples run in CI only |
-| rin_span | <= 10 % over storage 1.5-3.0 V | not measured (150 min time-out) | 1.71 | not measured (150 min time-out) | rin_span | met at slow_cold; tt and fast_hot passed their 150 min time-out on 2026-12-23 |
+| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.733 (nominal) | 4.272 (nominal) | 5.496 (nominal) | harvest | nominal runs in the window (CI's row rin_20_nominal); the 24 mismatch samples run only in `make signoff`, not yet run |
+| rin_span | <= 10 % over storage 1.5-3.0 V | not measured (150 min time-out) | 1.71 | not measured (150 min time-out) | rin_span | met at slow_cold; tt and fast_hot passed their 150 min time-out on 2026-12-23; judged by `make signoff` only |
 | p_store | >= 90 uW (level: extracted) | 172.9 | 156.4 | 178.4 | harvest | met on the schematic; the extracted core is not built |
-| cold_start | <= 300 us | 91.93 | 96.25 | not measured | coldstart | met at tt and slow_cold; fast_hot not measured (90 min time-out, then rerun unfinished) |
+| cold_start | <= 300 us | 91.93 | 96.25 | 88.78 | coldstart | met; fast_hot from the CI run of 2026-12-23 (storage 1.389 V at PG) |
 | wake | <= 5 us | 2.161 | 5.019 | 1.143 | wakeup | missed at slow_cold by 19 ns (pending) |
 | pd_current | <= 100 nA at fast_hot | - | - | 24.46 | pdown | met |
 | ctrl_current | <= 12 uA at tt | 7.967 | - | - | ctrl | met |
@@ -69,16 +71,16 @@ The project's own rows (design review findings and block budgets; unlocked):
 |---|---|---|---|---|---|---|
 | zcs_well | harvest.zcs_well_pct | <= 2 % | 0.00081 | 6e-05 | 0.00456 | met where run |
 | hs_off_2v0 | harvest.hs_off_margin_v | >= -0.1 V | -0.0717 | -0.0836 | -0.0441 | met where run |
-| hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | not measured | -0.2115 (miss) | not measured | miss (pending) |
-| hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | not measured | -0.0254 | not measured | met where run |
-| harvest30_rin_1v5 | harvest30_1v5.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.778 | - | - | met where run |
-| harvest30_rin_2v0 | harvest30_2v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.791 | - | - | met where run |
-| harvest30_rin_3v0 | harvest30_3v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.772 | - | - | met where run |
-| coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 91.93 | - | - | met where run |
-| restart | restart.t_start_us | <= 300 us | not measured | - | - | not measured on 2026-12-23 |
-| ovp | ovp.vstor_max_v | <= 3.3 V | 3.175 | - | - | met where run |
-| ovp_zcs_stress | ovp.vmax_zcs_rev_v | <= 3.3 V | 3.746 (miss) | - | - | miss (pending) |
-| ovp_hs_stress | ovp.vmax_hs_v | <= 3.3 V | 2.639 | - | - | met where run |
+| hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | not measured | -0.2115 (miss) | not measured | miss (pending); `make signoff` only |
+| hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | not measured | -0.0254 | not measured | met where run; `make signoff` only |
+| harvest30_rin_1v5 | harvest30_1v5.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.778 | - | - | met where run; `make signoff` only |
+| harvest30_rin_2v0 | harvest30_2v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.791 | - | - | met where run; `make signoff` only |
+| harvest30_rin_3v0 | harvest30_3v0.rin_kohm | >= 1.54 and <= 3.08 kOhm | 2.772 | - | - | met where run; `make signoff` only |
+| coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 91.93 | - | - | met where run; `make signoff` only |
+| restart | restart.t_start_us | <= 300 us | not measured | - | - | not measured on 2026-12-23; `make signoff` only |
+| ovp | ovp.vstor_max_v | <= 3.3 V | 3.175 | - | - | met where run; `make signoff` only |
+| ovp_zcs_stress | ovp.vmax_zcs_rev_v | <= 3.3 V | 3.746 (miss) | - | - | miss (pending); `make signoff` only |
+| ovp_hs_stress | ovp.vmax_hs_v | <= 3.3 V | 2.639 | - | - | met where run; `make signoff` only |
 | osc_duty20_1v5 | osc.duty_pct_1v5 | >= 19.6 and <= 20.4 % | 20.22 | 20.09 | 20.32 | met where run |
 | osc_duty30_1v5 | osc.duty_pct_1v5_d30 | >= 29.4 and <= 30.6 % | 30.35 | 30.11 | 30.42 | met where run |
 | osc_duty20_2v0 | osc.duty_pct_2v0 | >= 19.6 and <= 20.4 % | 20.19 | 20.08 | 20.29 | met where run |
@@ -116,22 +118,26 @@ Rows marked "(not a corner of the row)" are taken at tt only; signoff sim printe
 hs_off_1v5 and hs_off_3v0 at slow_cold were read by scripts/post_span.tcl from that run's raw files,
 after its fix (the run's own post step had printed no margin).
 
-Run times (wall clock of one ngspice thread, eight runs side by side on eight cores, from the same
-runs): harvest (150 us) 48 min at slow_cold; harvest30_1v5 58 min at tt; rin_span (three
-harvest runs in one) 150 min at slow_cold, and more than 150 min at tt and fast_hot (time-out);
-coldstart (400 us) 82 min tt, 74 min slow_cold; coldstart_pdopen 81 min tt; wakeup 4.4-6.6 min;
-osc 4.6-5.5 min; drv_ontime 2.2-3.6 min; pgood 1.4-1.5 min; dpath, rect under 1 min; ref_start and
-pdpin 5 s. Design review R13 asks for at most 3 minutes a long run: not met (review-R13 on
-signoff/pending). The cost is time points: 1,265 in one switching cycle at tt (an exploratory 16 us harvest
-run with reltol=1e-4, chgtol=1e-15, 11-15 us read), at the small steps the solver needs at logic edges
-(docs/design-notes.md, whole circuit), each Newton iteration evaluating the 329 PSP devices of
-cells/ (counted from the netlists).
+Run times (wall clock of one ngspice thread). In the CI run of 2026-12-23 (`.ci/run` on a clean
+clone of the commit that made CI run signoff/harvester_ci.toml; five to eight runs side by side on
+eight cores): harvest (150 us) 28 min slow_cold, 31 min tt, 36 min fast_hot; coldstart (400 us)
+52 min slow_cold, 58 min tt, 66 min fast_hot; every other bench of CI under 7 minutes. In the
+`signoff sim` runs of 2026-12-23 (eight heavy runs side by side): harvest 48 min at slow_cold;
+harvest30_1v5 58 min at tt; rin_span (three harvest runs in one) 150 min at slow_cold, and more
+than 150 min at tt and fast_hot (time-out); coldstart 82 min tt, 74 min slow_cold; coldstart_pdopen
+81 min tt; wakeup 4.4-6.6 min; osc 4.6-5.5 min; drv_ontime 2.2-3.6 min; pgood 1.4-1.5 min; dpath,
+rect under 1 min; ref_start and pdpin 5 s. Design review R13 asks for at most 3 minutes a long run:
+not met (review-R13 on signoff/pending). The cost is time points: about 1,580 in one switching
+cycle at tt (the harvest tt run, 100-110 us), 1,350 of them in the two 15 ns windows round the
+clock edges, at the small steps the solver needs at logic edges, each Newton iteration evaluating
+the 329 PSP devices of cells/ (counted from the netlists); looser tolerances stall
+(docs/design-notes.md, whole circuit).
 
-CI time: not measured: `.ci/run` was not run whole on this design. Adding the run times above
-for one pass of every bench and corner, plus rin_20's 24 mismatch samples at the harvest bench's
-time, gives about five hours on eight cores (an estimate from these runs, not a measurement),
-against the 30-minute aim. The last CI run on record (an earlier design, whose whole-circuit
-benches stopped early with solver failures) took 9 min 32 s and failed.
+CI time: 67 min 44 s for `.ci/run` on a clean clone (2026-12-23; 65 passed, 0 failed; signoff's
+spec check 4,016 s, SIGNOFF OPEN), against the 30-minute aim. The whole sign-off (`make signoff`)
+adds rin_20's 24 mismatch samples at the harvest bench's time, rin_span and the long project rows:
+about five hours on eight cores by the run times above (an estimate, not a measurement; it has not
+been run whole).
 
 
 ## Commands

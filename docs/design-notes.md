@@ -354,5 +354,41 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   slow_cold and passed a 60-minute time-out at tt and fast_hot; rin_span (three harvest runs in
   one) passed 150 minutes at tt and fast_hot; coldstart at fast_hot and restart passed 90 minutes
   (`signoff sim` runs of 2026-12-23).
-- Fix: longer bench time-outs in signoff/harvester.toml (harvest 120, rin_span 360, coldstart and
-  the other 300-450 us benches 240 minutes). The run length itself is review-R13 on pending.
+- Fix: longer bench time-outs (harvest 120, rin_span 360, coldstart and the other 300-450 us
+  benches 240 minutes). The run length itself is review-R13 on pending.
+- Then failed: CI (`.ci/run` on a clean clone of that design, signoff/harvester.toml whole) did not
+  end within CI's two hours: the whole sign-off is about 45 harvest-run lengths of locked rows alone
+  (27 harvest runs for rin_20, rin_span three a corner, coldstart about 1.4 each), several hours on
+  eight cores.
+- Fix (of CI, not of the run length): CI runs signoff/harvester_ci.toml, every locked row at every
+  corner with one run a bench and corner and every short project row; rin_20's samples, rin_span and
+  the 150-450 us project rows are judged by `make signoff` only (ci-scope on pending). The time-outs
+  of harvest and coldstart are now 100 and 110 minutes, so that CI ends inside its two hours even
+  when a run is slow. Looser solver tolerances were tried first (below).
+
+### Looser solver tolerances stall at logic edges (run length, review R13)
+- Where the time goes (exploratory 20-30 us runs of the harvest deck at tt, `rusage all`): 83 % of the
+  analysis time is the device load (the PSP103 evaluations), 10 % the factorisation; the matrix has
+  2,613 equations, since each PSP device carries its gate-resistance and bulk-network nodes. A
+  switching cycle takes about 1,580 time points (the harvest tt run of 2026-12-23, 100-110 us), of
+  which about 1,350 fall in the two 15 ns windows round the clock edges: some 40 node transitions an
+  edge (the osc logic, then drv's delay line and gates), each resolved in 30-50 points.
+- Tried, 30 us of harvest at tt from power-up, seven or eight runs side by side (time points,
+  seconds): the options in use (gear, reltol=5e-5, chgtol=1e-15) 62,012 points, 410 s; reltol=1e-4
+  49,118, 339 s; reltol=1e-4 chgtol=3e-15 39,930, 289 s; reltol=2e-4 38,793, 239 s; all held
+  through 30 us. Stalled ("timestep too small"): the ngspice defaults with gear at 3.9 us, reltol=1e-3
+  at 4.2 us, reltol=3e-4 at 10.2 us, reltol=2e-4 chgtol=3e-15 at 6.3 us, reltol=1e-4 chgtol=1e-14
+  at 4.2 us, trtol=10 at 4.2 us, abstol=1e-10 at 15.2 us. itl4 = 50, 100 or 200 left the iteration
+  count unchanged (the same 8,054 iterations as without it).
+- The two settings that held on 30 us of harvest at tt (reltol=2e-4; reltol=1e-4 with
+  chgtol=3e-15) were run on the committed decks of other benches: both stalled in coldstart at tt
+  at 92 us (where PG rises), in harvest at fast_hot at 12-15 us and in wakeup at slow_cold at
+  31-35 us; both held 30 us of harvest at slow_cold. So the options in use stay.
+- Seen at the stalls (a diagnostic wrapper around the kit's psp103.osdi that printed devices
+  evaluated beyond 3.5-4 V): the first diverged iterate was the osc's XB node (its NOR gate's series
+  node at 9 V) at 10.2 us and 3.9 us; with a 37 fF cmim added on XB (an experiment, not kept) the
+  defaults stalled at 3.8 us instead in pgood's EN NAND series nodes (-12 V) and dpath. Without
+  limiting in the model, the weak point moves from one small logic node to the next, so no single
+  node fix frees the tolerances.
+- Open: a run length within review R13 needs fewer transitions an edge and fewer devices (329 PSP devices now),
+  or a model with limiting; review-R13 on pending.

@@ -21,4 +21,4 @@ runs side by side on eight cores (logs: build/signoff/s/BENCH_C/, not committed)
 | R10 | control current over budget | ctrl at tt (each block's share) | 7.97 uA: drv 3.01, osc 3.84, bias 0.77, pgood 0.34, dpath 0 (limit 12) | fixed |
 | R11 | wake after PD must re-decide PG | wakeup at every corner (row wake) | 2.161 / 5.019 / 1.143 us (limit 5) | slow_cold misses by 19 ns (row wake on pending); the fast_hot 1.5 V crossing is not run (review-R11) |
 | R12 | no bench runs DUTY = 1; open pins mid-rail | harvest30_1v5/_2v0/_3v0 at tt; pdpin at every corner; coldstart_pdopen | Rin at 30 %: 2.778 / 2.791 / 2.772 kOhm at 1.5 / 2.0 / 3.0 V (tt); open PD pin 44 / 56 / 34 uV (pd_open) | tt only (review-R12 on pending) |
-| R13 | rin_20 alone overruns a 30 min CI | the run times below and in the README | harvest (150 us) took 48 minutes at slow_cold on one thread with eight runs side by side; rin_span 150 min at slow_cold | open (review-R13 on pending) |
+| R13 | rin_20 alone overruns a 30 min CI | .ci/run on a clean clone, and the run times in the README | CI 67 min 44 s (signoff/harvester_ci.toml: one run a bench and corner; rin_20's samples, rin_span and the long project rows only in make signoff); harvest 28-36 min, coldstart 52-66 min on one thread in that run | open (review-R13, ci-scope on pending) |
