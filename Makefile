@@ -2,7 +2,8 @@
 #
 #   make harvest                 the main bench (harvest) at the typical corner, schematic
 #   make test                    the measurement scripts' tests, then `signoff run` on signoff/harvester_ci.toml
-#                                (what CI runs: every locked row at every corner, one run each; about 1.5 h)
+#                                (what CI runs: every locked row at every corner, one run each; 68 min in
+#                                the CI run of 2026-12-23)
 #   make signoff                 the whole sign-off, signoff/harvester.toml: adds rin_20's mismatch samples,
 #                                rin_span and the long project rows (several hours on eight cores)
 #   make sim BENCH=osc CORNER=slow_cold     any bench at one corner while designing
