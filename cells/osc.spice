@@ -1,33 +1,4 @@
-* osc: relaxation oscillator of the harvester, 1.00 MHz at tt, duty 20 % (DUTY low) or 30 % (DUTY high).
-*
-* Timing capacitor CT (cap_cmim) swings between VL and VH. Id (2 units at 20 %, 3 at 30 %) always
-* discharges it while EN is high; Ic (10 units) is steered into it during the charge phase and to
-* VSS otherwise, so the capacitor charges with Ic - Id and discharges with Id. All 15 unit currents
-* are copies of one PMOS unit (100 nA) on one gate line PB, repeated as instances. Charge balance,
-* (Ic - Id) t_on = Id t_off, makes the duty exactly Id / Ic = 2/10 or 3/10; comparator and gate
-* delays only lengthen the period, by about 5 td1 + 1.25 td2 at 20 % (design review R7).
-* VL and VH are taps of an rppd string fed by two more units of PB (I_R = 200 nA), so
-*   T = C (VH - VL) (1/(Ic - Id) + 1/Id) = C R_delta (I_R/Iu) (1/8 + 1/2) = 1.25 C R_delta   (20 %),
-* which is k R C whatever the bias current. At 30 % (1/7 + 1/3 against 1/8 + 1/2, ratio 1.3125)
-* the VH tap moves from 16 to 21 string units, plus 1.5 % for the comparator delays, whose weight is
-* smaller at 30 %: the period is the same in both modes.
-* One comparator with a switched threshold (REF = VH while charging, VL while discharging): its
-* offset is common to both thresholds and drops out of VH - VL. Its bias comes from IBO, which bias
-* makes as n Vt ln 8 / R (weak-inversion beta multiplier): its gm then goes as 1/R, its delay as the
-* timing R C, and the delay part of T stays within about +-1 % over corners and storage.
-* CLK low = charge phase = the converter's on-phase. EN low: CT held at VL, Ic dumped, Id off,
-* CLK high, REF = VH; when EN rises the comparator already sees CT < VH, so the first charge phase
-* starts at once from VL and is whole.
-*
-* Ports: VSTOR  supply (storage), 1.5-3.0 V in use, sane down to 1.15 V
-*        VSS
-*        IBO    bias current in, 100 nA at tt (from bias, out of VSTOR); zero in power-down
-*        EN     enable from pgood, full swing VSS..VSTOR
-*        DUTY   raw macro pin: off-state leaker and weak keeper here, open = 20 %
-*        CLK    out to drv, full swing; low = on-phase
-* Budget: <= 4.5 uA from VSTOR at tt, 2.0 V (3.8 uA); comparator delay <= 10 ns (not met: 16-32 ns,
-*         see docs/design-notes.md; its effect on T stays within +-0.9 %); leakage only
-*         when IBO is zero (power-down).
+* osc: relaxation oscillator of the harvester, 1.00 MHz at tt, duty 20 % (DUTY low) or 30 % (DUTY high)
 
 .subckt osc VSTOR VSS IBO EN DUTY CLK
 
@@ -74,13 +45,14 @@ XNO2  IDN  ND   VSS   VSS   sg13_hv_nmos w=2u l=20u   ; Id output 2 of 3
 XNO3  IDN  ND   VSS   VSS   sg13_hv_nmos w=2u l=20u   ; Id output 3 of 3
 
 * ---- switches on CT (levels 0.15-0.6 V: NMOS with storage on the gate conduct at 1.15 V) ----
-XSC   IC   CHG  CT    VSS   sg13_hv_nmos w=1u l=0.45u ; Ic into CT while charging (1 uA, small drop)
-XSD   IC   DMP  VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; Ic dumped otherwise: IC rests at 0 V, not at storage, so the charge it brings along does not follow VSTOR
+XSC1  IC   CHG2 SC    VSS   sg13_hv_nmos w=0.3u l=0.45u ; Ic into CT: CHG2 closes the path a gate after CLK fell and the dump opened; narrow: its gate charge reaches CT when it closes but not when it opens (duty falls with storage)
+XSC2  SC   CHG  CT    VSS   sg13_hv_nmos w=1u l=0.45u ; CHG opens it at the end of the charge phase (td1: one gate after the comparator), a gate before CLK rises
+XSD   IC   CLK  VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; Ic dumped while CLK is high, never with the charge path (CT would be shorted to VSS); IC rests at 0 V, not at storage
 XSI   IDN  EN   CT    VSS   sg13_hv_nmos w=1u l=0.45u ; Id out of CT whenever enabled
 XSH   CT   ENB  VL    VSS   sg13_hv_nmos w=1u l=0.45u ; CT held at VL while EN is low
 
 * ---- timing capacitor ----
-XCT   CT   VSS  cap_cmim w=22u l=22u                  ; 0.73 pF (+ ~30 fF of switches and comparator): 1.00 MHz at tt
+XCT   CT   VSS  cap_cmim w=21.6u l=21.6u              ; 0.70 pF (+ ~30 fF of switches and comparator): 1.00 MHz at tt
 
 * ---- threshold string, I_R = 200 nA; unit 62.5 kOhm = rppd 0.5 x 120 um (pieces of 4 units) ----
 * VSS -16- VL -16- VH20 -5.3- VH30: VL = 0.2 V, VH20 - VL = 0.2 V at tt (both follow I_R, PTAT)
@@ -97,8 +69,9 @@ XRE1  VH20 VH30 VSS  rppd w=0.5u l=638u               ; VH30 - VH20: 5.32 units 
 * ---- threshold selection ----
 XS20  VHS  D20  VH20  VSS   sg13_hv_nmos w=1u l=0.45u ; VH tap at 20 % (static)
 XS30  VHS  D30  VH30  VSS   sg13_hv_nmos w=1u l=0.45u ; VH tap at 30 % (static)
-XSRH  REF  REFH VHS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; REF = VH while charging or disabled; small: REF settles from the 2 MOhm tap in ~10 ns
-XSRL  REF  DIS  VL    VSS   sg13_hv_nmos w=0.5u l=0.45u ; REF = VL while discharging
+XSRH  REF  CHG  VHS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; REF = VH while charging: CHG rises after OUT3 fell, so VH and VL are never joined (on OUT2, which crawls past both thresholds at 3.0 V, they were: f +5 % at 3.0 V)
+XSRE  REF  ENB  VHS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; REF = VH while EN is low
+XSRL  REF  OUT3 VL    VSS   sg13_hv_nmos w=0.5u l=0.45u ; REF = VL while OUT3 is high (discharging)
 
 * ---- comparator: PMOS pair (CT and REF at 0.15-0.6 V), NMOS mirror load into O1 (swings 0 to TAIL,
 * ---- never to storage), NMOS gain stage, inverter. Bias line PCB: 200 nA a 1u/1u device.
@@ -110,43 +83,25 @@ XM3   DA1  DA1  VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; mirror load diode: wide 
 XM4   O1   DA1  VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; mirror load: O1 rises when CT > REF
 XMCS  OUT2 O1   VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; gain stage: trips at a Vgs (not a fraction of storage)
 XPL1  OUT2 PCB  VSTOR VSTOR sg13_hv_pmos w=2u l=1u    ; gain stage load, 400 nA: OUT2's rising edge (end of discharge)
-XCLH  CLD  CLD  VSS   VSS   sg13_hv_nmos w=0.3u l=0.7u ; high clamp: holds O1 ~0.15 V above the gain stage's trip while discharging, so O1 does not ride up to TAIL and come back late
-XSCH  O1   DIS  CLD   VSS   sg13_hv_nmos w=0.5u l=0.45u ; high clamp only while discharging (free while charging: no load near the VH crossing)
+XCLH  O1   O1   OUT2  VSS   sg13_hv_nmos w=0.3u l=0.7u ; high clamp, a diode into OUT2: once OUT2 is low (discharging) it holds O1 ~0.15 V above the gain stage's trip, so O1 does not ride up to TAIL and come back late; off while OUT2 is high
 XO1R  O1   ENB  VSS   VSS   sg13_hv_nmos w=0.3u l=0.45u ; O1 held low while EN is low: the comparator starts from CT < REF even if its bias is still settling (wake)
 XPEN  OUT2 EN   VSTOR VSTOR sg13_hv_pmos w=0.5u l=0.4u ; OUT2 held high while EN is low: defined with IBO off (power-down), and CT < VH is what EN rising finds
 XO31  OUT3 OUT2 VSTOR VSTOR sg13_hv_pmos w=1u l=0.4u  ; output inverter, p; OUT3 high = CT above REF
 XO32  OUT3 OUT2 VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; output inverter, n
 
 * ---- logic (hv gates on storage; minimum L, small widths: loads of a few fF) ----
-* CHG = NOR(OUT3, ENB, DMP): one gate from the comparator to the end of the charge phase (td1).
-XC1   CA   OUT3 VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u  ; CHG nor3, p (series of 3: 2u each)
-XC2   CB   ENB  CA    VSTOR sg13_hv_pmos w=2u l=0.4u  ; CHG nor3, p
-XC3   CHG  DMP  CB    VSTOR sg13_hv_pmos w=2u l=0.4u  ; CHG nor3, p
-XC4   CHG  OUT3 VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; CHG nor3, n: fast fall, ends the charge phase
-XC5   CHG  ENB  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; CHG nor3, n
-XC6   CHG  DMP  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; CHG nor3, n
-* XB = NOR(OUT3, ENB): high = charge request
-XB1   BA   OUT3 VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u  ; XB nor, p
-XB2   XB   ENB  BA    VSTOR sg13_hv_pmos w=2u l=0.4u  ; XB nor, p
-XB3   XB   OUT3 VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; XB nor, n
-XB4   XB   ENB  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; XB nor, n
-* DMP = NOR(XB, CHG): Ic dumped, never at the same time as CHG (CT would be shorted to VSS)
-XD1   DA   XB   VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u  ; DMP nor, p
-XD2   DMP  CHG  DA    VSTOR sg13_hv_pmos w=2u l=0.4u  ; DMP nor, p
-XD3   DMP  XB   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; DMP nor, n
-XD4   DMP  CHG  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; DMP nor, n
-* DIS = NOR(XB, ENB): discharge phase; REF = VL and O1 clamp while DIS, REFH = not DIS
-XI1   IA   XB   VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u  ; DIS nor, p
-XI2   DIS  ENB  IA    VSTOR sg13_hv_pmos w=2u l=0.4u  ; DIS nor, p
-XI3   DIS  XB   VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; DIS nor, n
-XI4   DIS  ENB  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; DIS nor, n
-XR1   REFH DIS  VSTOR VSTOR sg13_hv_pmos w=1u l=0.4u  ; REFH inverter, p
-XR2   REFH DIS  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; REFH inverter, n
+* CHG = NOR(OUT3, ENB): one gate from the comparator to the end of the charge phase
+XC1   CA   ENB  VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u  ; CHG nor, p: static input on top, so CA stays at storage
+XC2   CHG  OUT3 CA    VSTOR sg13_hv_pmos w=2u l=0.4u  ; CHG nor, p
+XC3   CHG  OUT3 VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; CHG nor, n
+XC4   CHG  ENB  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; CHG nor, n
 XE1   ENB  EN   VSTOR VSTOR sg13_hv_pmos w=1u l=0.4u  ; ENB inverter, p
 XE2   ENB  EN   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; ENB inverter, n
-* CLK = not XB
-XK1   CLK  XB   VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u  ; CLK driver, p: ~2 ns into 20 fF (drv input and wire) at 1.5 V
-XK2   CLK  XB   VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; CLK driver, n
+* CLK = not CHG; CHG2 = not CLK, the later edge that closes the charge path
+XK1   CLK  CHG  VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u  ; CLK driver, p: ~2 ns into 20 fF (drv input and wire) at 1.5 V
+XK2   CLK  CHG  VSS   VSS   sg13_hv_nmos w=1u l=0.45u ; CLK driver, n
+XK3   CHG2 CLK  VSTOR VSTOR sg13_hv_pmos w=1u l=0.4u  ; CHG2 inverter, p
+XK4   CHG2 CLK  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ; CHG2 inverter, n
 
 * ---- DUTY pin: off-state leaker, keeper, buffer ----
 XDL   DUTY VSS  VSS   VSS   sg13_hv_nmos w=10u l=0.45u ; off-state leaker, needs no bias: ~0.2 nA at 3.0 V fast_hot (limit 20 nA)

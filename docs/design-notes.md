@@ -158,11 +158,45 @@ as a share of T.
    and measures 3.5 us or more after the ramp. Also, `meas ... integ` cannot read a vector made
    with `let` in ngspice 45, so the duty is 1 - mean(CLK)/storage over whole periods (edges ~2 ns).
 
-Not met: comparator delay <= 10 ns. td1 (CT crossing VH to the end of the charge current) is
-16-17 ns at every corner and storage level; td2 (CT crossing VL) is 15-32 ns, longer at 3.0 V
-(the gain stage's 400 nA pull-up has further to go). Their effect on T, which is what the
-architecture books, stays within +-0.9 % (item 5). Halving them would take about three times the
-comparator current (design review R10 estimates 8-10 uA for 5 ns), beyond the 4.5 uA budget.
+9. **Too many node transitions a clock edge (run length, review R22).** The logic between the
+   comparator and CLK (the CHG nor3, the XB, DMP and DIS nors, REFH, the switched clamp) moved 16
+   nodes by more than 0.3 V within 20 ns of each CLK edge (run x_base_p: exploratory copy of the osc
+   bench at tt with every osc node saved), among them the floating series nodes of four NOR gates;
+   XB's series node was the first diverged iterate at whole-circuit stalls (whole circuit, below).
+   Now CLK, CHG and CHG2 come from one chain; the dump opens on CLK's fall and the charge path closes
+   a gate later on CHG2, and CHG opens it at the end of the charge phase a gate before CLK rises;
+   REF is switched by CHG and OUT3; the O1 clamp is a diode into OUT2 (no switch, no clamp node); the
+   only gate with a series node has its static input (ENB) next to storage. 7-8 nodes an edge (o1,
+   out2, out3, chg, clk, chg2, sc; ic at the end of the charge phase), 85 to 72 PSP devices.
+   Failed on the way (exploratory runs of the osc bench at tt in /tmp/osc unless named):
+   - Dump gated by OUT3 and CLK in series, CHG = NOR(OUT3, ENB) closing the charge switch (run
+     x_d_p): duty 20.93 % at 3.0 V (limit 20.4). Cause: OUT3 falls slowly (OUT2 rises on 400 nA), and
+     CHG rises while OUT3 is still above the dump switch's Vt, so CT was shorted to VSS for about 2 ns
+     (CT stepped from 0.201 to 0.190 V). Fix: the dump opens on CLK, a sharp edge, and the charge
+     path closes a gate later (CHG2).
+   - DMP from OUT2 through a ratioed gate that trips near a Vt, CHG after OUT3 (run x_e_p): duty 16.9 %
+     at 3.0 V. Cause: the gap between the dump opening and the charge switch closing was 40 ns of
+     OUT2's slow ramp; IC rode up to storage and brought 38 fC into CT. Fix: as above; the gap is one
+     inverter delay.
+   - The first cut of the chain had a 1u charge switch on CHG2 (`signoff sim ... osc --corner
+     slow_cold`): duty 19.56 % at 3.0 V (limit 19.6). Cause: that switch sits on the IC side of the
+     CHG switch, so its gate charge reaches CT when it closes but goes to the dump when it opens: a
+     charge into CT that grows with storage. Fix: that switch 0.3u wide (it carries 1 uA); 19.90 %
+     in the same bench.
+   - REF switched by OUT2 and OUT3 (run x_g_p, tt): f rose with storage, 0.990 MHz at 2.0 V and
+     1.037 MHz at 3.0 V (former cell: 0.995 and 0.991; 1.257 MHz at 3.0 V, fast_hot, run x_new2_fh).
+     Cause: at 3.0 V OUT2 crawls for about 15 ns between VH + Vt, where the VH switch closes, and
+     OUT3's trip, where the VL switch opens; both closed join the taps and pull VH - VL down (VH 0.412
+     against 0.426 V at 3.0 V, tt). Fix: the VH switch on CHG, which rises only after OUT3 fell
+     (0.968 MHz at 1.5, 2.0 and 3.0 V within 0.6 %, run x_fin_p before CT was trimmed to 21.6 um).
+
+Not met: comparator delay <= 10 ns. Measured from CT crossing the tap to the CLK edge (run x_fin_p
+at tt, 1.5-3.0 V, before the CT trim; the same measure on the former cell, run x_base_p, in
+brackets): 18-19 ns at VH (17-18 ns) and 36-62 ns at VL (16-29 ns). The VL crossing is slower since
+REF now moves to VH only after OUT3 has fallen (OUT2 rises on 400 nA, and at 3.0 V has furthest to
+go); its weight in T is 1.25 against 5 at VH. T at tt grew 2.7 %, which the CT trim from 22 to
+21.6 um gives back. Halving the delays would take about three times the comparator current (design
+review R10 estimates 8-10 uA for 5 ns), beyond the 4.5 uA budget.
 
 ## bias
 

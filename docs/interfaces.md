@@ -29,6 +29,25 @@ first-cut table of the architecture, the reason is given here and in docs/design
 | pgood | VSTOR VSS IBP VREF RDY PDH PG OV EN CUT | EN = RDY and PG and not OV and not PDH; CUT = PG or PDH |
 | dpath | VRECT VSTOR VHI CUT VSS | conducts with no supply; CUT high cuts it |
 
+## osc (cells/osc.spice)
+
+- Ports: VSTOR (supply, 1.5-3.0 V in use, sane down to 1.15 V); VSS; IBO (bias current in, 100 nA at tt,
+  out of VSTOR from bias, zero in power-down); EN (from pgood, full swing); DUTY (the raw macro pin:
+  its off-state leaker and weak keeper are here, open = 20 %); CLK (out to drv, full swing, low = on-phase).
+- Timing: CT (cap_cmim) swings between VL and VH, taps of an rppd string fed by two PB units
+  (I_R = 200 nA). Id (2 units at 20 %, 3 at 30 %) always discharges CT while EN is high; Ic (10 units)
+  goes into CT in the charge phase and to VSS otherwise, so CT charges with Ic - Id and discharges with
+  Id. Charge balance makes the charge phase Id/Ic = 2/10 or 3/10 of the period; delays only lengthen T:
+  T = C (VH - VL) (1/(Ic - Id) + 1/Id) = 1.25 C R_delta (20 %), k R C whatever the bias current; at 30 %
+  the VH tap moves from 16 to 21.3 string units, so the period is the same in both modes.
+- One comparator with a switched threshold (REF = VH while charging, VL while discharging), biased from
+  IBO, so its delay scales with the timing R C. CLK = not CHG (the charge-phase signal): CLK falls a gate
+  before the charge current starts and rises a gate after it stops.
+- EN low: CT held at VL, Ic dumped, Id off, CLK high, REF = VH; when EN rises the comparator already sees
+  CT < VH, so the first charge phase starts at once from VL and is whole.
+- Budget: <= 4.5 uA from VSTOR at tt, 2.0 V; comparator delay <= 10 ns (not met, docs/design-notes.md,
+  osc); leakage only when IBO is zero (power-down).
+
 ## Timing contract (drv)
 
 - On-time at the switches, the time HS and LS2 both conduct, equals CLK low within +-4 ns over
