@@ -98,8 +98,29 @@ unless another run is named.
    1.5 V) and the VRECT-side nmos 10 -> 20 um. Worst over the sweep now -0.076 V (ss), -0.056 V (tt),
    -0.046 V (ff).
 
-Open: the dead time comes from IBD, which the bench holds at 100 nA at every corner; bias's real
-spread moves d, and the dead times with it (the on-time does not depend on d).
+8. **About 25 node transitions a CLK edge (run length, review R22).** CLK ran through an inverter,
+   a NAND and an inverter to ON0, down four units of two inverters each, then through two-stage
+   gates (NAND and inverter for LS2, NOR3 and two inverters for LS1, OAI21 and inverter for each
+   HS command) and the level shifter: 23 logic nodes and 4 series nodes swung more than 0.3 V
+   within 20 ns of each edge (exploratory drv_ontime run at tt with every node saved, storage
+   2.0 V); 19,295 time points for the bench (project options). Fix: ON0 from one NOR of CLK and
+   not-EN; units of one long-channel inverter (1u/2u, 2.8 um), taps alternating in polarity, LS2
+   still two identical stages from ON0; each command one gate that reads the taps in the polarity
+   they have (AOI21 for HS's pull-down, a NOR3 that drives LS1's gate itself, a NOR2 for the
+   pull-up command that the level shifter and XFT share, set by ON0 directly). Now 13 logic nodes
+   an edge (3 series nodes at CLK rise), 71 -> 49 MOS devices; 15,942 time points (same run, tt).
+9. **HS-off to LS1-on gap negative with a fast last unit.** With the fourth unit a 1 um channel
+   inverter, LS1 came on 0.54 ns (1.5 V) and 0.25 ns (3.0 V) before HS was off, and GHS sat 1.05 V
+   under VRECT while LS1 conducted (exploratory drv_ontime, tt). Cause: the HS-off path is now three
+   short stages and the pull-up (hs, hsb, lsy), LS1's only t4 and the NOR3. Fix: the fourth unit as
+   long as the others.
+10. **LX1 1.16 V below VSS at HS off, storage 3.0 V (stress_hs 2.74 V against 2.46 V).** With t4's
+   nmos in LS1's NOR3 at 1 um, it alone held GLS1 low while LX1 fell, and LS1's gate-drain
+   capacitance kicked GLS1 to -0.55 V, so LS1's reverse channel clamped LX1 later (signoff sim
+   drv_ontime at tt; 2.77 V slow_cold, 2.70 V fast_hot). Fix: that nmos 4 um, as the old final
+   inverter's: 2.49 V (exploratory drv_ontime, tt).
+
+The dead times follow storage as inverter delays do (the units need no bias current).
 
 ## osc
 

@@ -10,8 +10,7 @@ first-cut table of the architecture, the reason is given here and in docs/design
   signal below swings VSS..VSTOR unless it says otherwise. Logic is sg13_hv transistor gates.
 - VRECT is the rectified piezo voltage, 0 to 2.41 V; it falls near 0 V at each zero crossing of the
   transducer.
-- VHI = max(VRECT, VSTOR). It is made in drv and serves the wells and the cut level of dpath and the
-  high-side pre-driver.
+- VHI = max(VRECT, VSTOR). It is made in drv and serves the wells and the cut level of dpath only.
 - Bias currents flow out of bias (PMOS mirror outputs on VSTOR) into a diode-connected NMOS of the
   receiving block, 100 nA each at tt. They are zero in power-down. Each block scales them itself.
 - CLK low is the on-phase: HS and LS2 conduct and the inductor charges from VRECT. CLK high is the
@@ -33,12 +32,29 @@ first-cut table of the architecture, the reason is given here and in docs/design
 
 - On-time at the switches, the time HS and LS2 both conduct, equals CLK low within +-4 ns over
   VSTOR 1.5 to 3.0 V (a fixed offset common to both levels is allowed and books as duty).
-- HS and LS1 never conduct together (break-before-make); the dead time is one unit of a delay line
-  of symmetric inverter pairs, so it follows storage as an inverter delay does (about 1.0-1.5 ns
-  at 3.0 V, 3.2-5.0 ns at 1.5 V, bench drv_ontime at tt, slow_cold and fast_hot).
+- ON0 = (not CLK) and EN runs down a line of four long-channel inverters; the taps alternate in
+  polarity (t1 = not ON1, t2 = ON2, t3 = not ON3, t4 = ON4), each unit d long:
+  - LS1 on = EN and not (ON0 or ON4): off at once on CLK fall, on 4d after CLK rise;
+  - HS pull-down = (ON1 or ON3) and EN: HS on d after CLK fall, off 3d after CLK rise; the
+    VRECT-side pull-up is released with ON0 and comes back as the pull-down lets go;
+  - LS2 on = ON2 and EN: on 2d after CLK fall, off 2d after CLK rise.
+  LS2 is the timing master (HS on before it and off after it). LS2 is two identical inverters from
+  ON0, so each of its edges passes one rise and one fall of the same two stages: the on-time does
+  not depend on d or on storage, only on how well the two edges match.
+- HS and LS1 never conduct together (break-before-make). The gaps follow storage as an inverter
+  delay does (bench drv_ontime at tt, slow_cold and fast_hot): LS1 off to HS on 0.85-1.3 ns at
+  3.0 V and 4.1-4.2 ns at 1.5 V; HS off to LS1 on (set by the fourth unit) 1.0-1.4 ns at 3.0 V and
+  3.1-3.5 ns at 1.5 V.
 - HS is off with GHS within 0.1 V of VRECT or above, whenever LS1 is on and whenever EN is low.
+  HS's final stage sits on VRECT (pull-up pmos and its level shifter on VRECT, pull-down and a
+  VRECT-side nmos driven from the storage domain), so GHS's off level is VRECT at every point of
+  the piezo period; HS's gate charge comes from VRECT.
+- Cold start (VSTOR below an nmos threshold, VRECT up): the level shifter is forced to "pull-up
+  on", so GHS = VRECT; LS1 and LS2 have no drive and stay off.
 - EN low: HS, LS1 and LS2 off; osc holds its capacitor at VL with CLK high, so that the first
   on-phase after EN rises is whole.
+- VHI = max(VRECT, VSTOR) from a passive cross-coupled selector with a hold capacitor: dpath's
+  wells and static cut level are its only load.
 
 ## Budgets at tt, storage 2.0 V
 
