@@ -55,13 +55,14 @@ XON CLK enb on0 VSTOR VSS drv_nor2 wn=1.5u wp=4u
 * Delay line: one long-channel inverter a unit, taps alternate in polarity:
 * t1 = not ON1, t2 = ON2, t3 = not ON3, t4 = ON4.
 * 1u/2u at 2.8 um: t1 and t2 are the identical pair LS2 times from (each edge passes one rise and
-* one fall of both), and 2.8 um keeps HS on 2 ns or more before LS2 at 3.0 V
+* one fall of both), and 2.8 um keeps HS on 1.8 ns or more before LS2 and after it at 3.0 V
 XD1 on0 t1 VSTOR VSS drv_inv wn=1u wp=2u lnn=2.8u lpp=2.8u
 XD2 t1 t2 VSTOR VSS drv_inv wn=1u wp=2u lnn=2.8u lpp=2.8u
 * same unit: HS's pull-down lets go at t3, after LS2 is off
 XD3 t2 t3 VSTOR VSS drv_inv wn=1u wp=2u lnn=2.8u lpp=2.8u
-* same unit again: sets the HS-off to LS1-on gap (about 1.1 ns at 3.0 V, 2.8 ns at 1.5 V, tt)
-XD4 t3 t4 VSTOR VSS drv_inv wn=1u wp=2u lnn=2.8u lpp=2.8u
+* sets the HS-off to LS1-on gap: twice the unit's width for the 12 um nmos it drives in LS1's NOR3,
+* 2.6 um (2.8 um: 3.77 ns at 1.5 V, fast_hot, longer than the 3.65 ns of the two-inverter units)
+XD4 t3 t4 VSTOR VSS drv_inv wn=2u wp=4u lnn=2.6u lpp=2.6u
 
 * LS2, the timing master: on = ON2 and EN; EN gates here too, so no output waits for the line.
 * 2u/2u NAND: the same rise and fall as the 1.5u/4u inverter it replaced, to within 0.3 ns
@@ -71,13 +72,14 @@ XL2B l2b GLS2 VSTOR VSS drv_inv wn=6u wp=15u
 
 * LS1 on = EN and not (ON0 or ON4), one gate on LS1's 0.33 pF: off at once on CLK fall (on0's
 * 4u nmos, about 1 ns at 1.5 V), on through three 15u pmos (as one 5u: a faster turn-on kicks
-* GHS below a low VRECT through HS's gate-drain capacitance). t4's nmos 4u: it alone holds GLS1
-* while LX1 falls at HS off (1u let LS1's gate-drain kick GLS1 to -0.55 V). enb on top, then t4:
-* the series nodes wait at VSTOR while LS1 is off.
-XL1 on0 t4 enb GLS1 VSTOR VSS drv_nor3 wna=4u wnb=4u wnc=1u wp=15u
+* GHS below a low VRECT through HS's gate-drain capacitance). t4's nmos 12u: it alone holds GLS1
+* while LX1 falls at HS off, with t4 already sagging; LS1's gate-drain capacitance kicked GLS1 to
+* -0.63 V with 4u, and LS1's reverse channel then let LX1 fall further. enb on top, then t4: the
+* series nodes wait at VSTOR while LS1 is off.
+XL1 on0 t4 enb GLS1 VSTOR VSS drv_nor3 wna=4u wnb=12u wnc=1u wp=15u
 
 * HS pull-down command hs = (ON1 or ON3) and EN from the inverted taps; drives XFN (25 fF).
-* 3u/4u: 4u pmos keeps the CLK-fall gap from LS1 off to HS on near 0.85 ns or more at 3.0 V
+* 3u/4u: 4u pmos keeps the CLK-fall gap from LS1 off to HS on 0.84 ns or more at 3.0 V
 XHS t1 t3 enb hs VSTOR VSS drv_aoi21 wn=3u wp=4u
 * pull-up command hsb = not hs and not ON0: falls with on0, before hs rises, and rises after
 * hs falls. Drives XN2 and XFT (about 50 fF); hs's pmos on top

@@ -108,17 +108,21 @@ unless another run is named.
    still two identical stages from ON0; each command one gate that reads the taps in the polarity
    they have (AOI21 for HS's pull-down, a NOR3 that drives LS1's gate itself, a NOR2 for the
    pull-up command that the level shifter and XFT share, set by ON0 directly). Now 13 logic nodes
-   an edge (3 series nodes at CLK rise), 71 -> 49 MOS devices; 15,942 time points (same run, tt).
+   an edge (3 series nodes at CLK rise), 71 -> 49 MOS devices; 15,816 time points (same run, tt).
 9. **HS-off to LS1-on gap negative with a fast last unit.** With the fourth unit a 1 um channel
    inverter, LS1 came on 0.54 ns (1.5 V) and 0.25 ns (3.0 V) before HS was off, and GHS sat 1.05 V
    under VRECT while LS1 conducted (exploratory drv_ontime, tt). Cause: the HS-off path is now three
-   short stages and the pull-up (hs, hsb, lsy), LS1's only t4 and the NOR3. Fix: the fourth unit as
-   long as the others.
-10. **LX1 1.16 V below VSS at HS off, storage 3.0 V (stress_hs 2.74 V against 2.46 V).** With t4's
-   nmos in LS1's NOR3 at 1 um, it alone held GLS1 low while LX1 fell, and LS1's gate-drain
-   capacitance kicked GLS1 to -0.55 V, so LS1's reverse channel clamped LX1 later (signoff sim
-   drv_ontime at tt; 2.77 V slow_cold, 2.70 V fast_hot). Fix: that nmos 4 um, as the old final
-   inverter's: 2.49 V (exploratory drv_ontime, tt).
+   short stages and the pull-up (hs, hsb, lsy), LS1's only t4 and the NOR3. Fix: a long-channel
+   fourth unit (below).
+10. **LX1 further below VSS at HS off.** With t4's nmos in LS1's NOR3 at 1 um, stress_hs read
+   2.74 V at tt against 2.46 V before (signoff sim drv_ontime). At 4 um it read 2.49 V, but with
+   VRECT at 2.41 V and storage 1.5 V, slow_cold (review R16's case; exploratory drv_ontime copy with
+   VRECT at 2.41 V), VRECT - LX1 reached 3.59 V (LX1 -1.37 V) against 3.37 V with the old driver,
+   though the gap was shorter (2.42 against 2.97 ns). Cause: t4 is a slow ramp, already sagging
+   when LX1 falls; LS1's gate-drain capacitance kicked GLS1 to -0.63 V, so LS1's reverse channel
+   clamped LX1 only lower. Fix: that nmos 12 um, the fourth unit 2u/4u at 2.6 um: 3.35 V in the
+   same run, stress_hs 2.33-2.42 V over the corners (signoff sim). With 2.8 um it was 3.29 V, but
+   the gap at 1.5 V, fast_hot, grew to 3.77 ns against the old 3.65 ns. Still over 3.3 V: R16 open.
 
 The dead times follow storage as inverter delays do (the units need no bias current).
 
