@@ -114,8 +114,9 @@ XFP GHS lsy VRECT VRECT sg13_hv_pmos w=80u l=0.4u ng=8
 XFN GHS hs VSS VSS sg13_hv_nmos w=14u l=0.45u ng=2
 * nmos from VRECT, gate hsb (on with the pull-up command): lifts GHS to VRECT where VRECT is below
 * the pmos's threshold, and holds it against LS1's turn-on kick through HS's gate-drain
-* capacitance. 20 um.
-XFT VRECT hsb GHS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+* capacitance. 30 um: with 20 um GHS dipped 0.13 V below a 0.75 V VRECT at LS1's turn-on
+* (storage 1.5 V, slow_cold).
+XFT VRECT hsb GHS VSS sg13_hv_nmos w=30u l=0.45u ng=3
 
 * VHI selector for dpath: cross-coupled pmos, wells on VHI, 4 um each (static load only).
 XSR VHI VSTOR VRECT VHI sg13_hv_pmos w=4u l=0.4u

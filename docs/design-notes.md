@@ -108,7 +108,7 @@ unless another run is named.
    still two identical stages from ON0; each command one gate that reads the taps in the polarity
    they have (AOI21 for HS's pull-down, a NOR3 that drives LS1's gate itself, a NOR2 for the
    pull-up command that the level shifter and XFT share, set by ON0 directly). Now 13 logic nodes
-   an edge (3 series nodes at CLK rise), 71 -> 49 MOS devices; 15,816 time points (same run, tt).
+   an edge (3 series nodes at CLK rise), 71 -> 49 MOS devices; 15,774 time points (same run, tt).
 9. **HS-off to LS1-on gap negative with a fast last unit.** With the fourth unit a 1 um channel
    inverter, LS1 came on 0.54 ns (1.5 V) and 0.25 ns (3.0 V) before HS was off, and GHS sat 1.05 V
    under VRECT while LS1 conducted (exploratory drv_ontime, tt). Cause: the HS-off path is now three
@@ -121,8 +121,15 @@ unless another run is named.
    though the gap was shorter (2.42 against 2.97 ns). Cause: t4 is a slow ramp, already sagging
    when LX1 falls; LS1's gate-drain capacitance kicked GLS1 to -0.63 V, so LS1's reverse channel
    clamped LX1 only lower. Fix: that nmos 12 um, the fourth unit 2u/4u at 2.6 um: 3.35 V in the
-   same run, stress_hs 2.33-2.42 V over the corners (signoff sim). With 2.8 um it was 3.29 V, but
-   the gap at 1.5 V, fast_hot, grew to 3.77 ns against the old 3.65 ns. Still over 3.3 V: R16 open.
+   same run (with 2.8 um 3.29 V, but the gap at 1.5 V, fast_hot, grew to 3.77 ns against the old
+   3.65 ns); 3.40 V after note 11's XFT change; stress_hs 2.33-2.42 V over the corners (signoff
+   sim). Still over 3.3 V, as before: R16 open.
+11. **GHS 0.13 V below VRECT at LS1's turn-on, VRECT near 0.75 V, storage 1.5 V, slow_cold.** Found
+   in the sweep of note 4 (VRECT 0 -> 2.2 -> 0 V in 16 us under switching, exploratory); the old
+   driver gave -0.051 V there (-0.066 V at 3.0 V storage, both drivers). Cause not traced: LS1's
+   turn-on now comes from one gate on t4, and XFT's gate (hsb) two stages after t3. Fix, in part:
+   XFT 20 -> 30 um: -0.115 V in that sweep, -0.099 V on a slower 0.5-1.0 V ramp (old driver
+   -0.075 V). Open: still beyond -0.1 V; the drv_ontime rows (VRECT 1.7 V) do not see it.
 
 The dead times follow storage as inverter delays do (the units need no bias current).
 

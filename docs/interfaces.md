@@ -43,10 +43,11 @@ first-cut table of the architecture, the reason is given here and in docs/design
   not depend on d or on storage, only on how well the two edges match.
 - HS and LS1 never conduct together (break-before-make). The gaps follow storage as an inverter
   delay does (bench drv_ontime at tt, slow_cold and fast_hot): LS1 off to HS on 0.84-1.27 ns at
-  3.0 V and 4.1-4.2 ns at 1.5 V; HS off to LS1 on (set by the fourth unit) 1.07-1.57 ns at 3.0 V
-  and 2.7-3.3 ns at 1.5 V. At 3.0 V HS conducts from 1.8 ns or more before LS2 to 2.5 ns or more
+  3.0 V and 4.1-4.2 ns at 1.5 V; HS off to LS1 on (set by the fourth unit) 1.07-1.58 ns at 3.0 V
+  and 2.5-3.2 ns at 1.5 V. At 3.0 V HS conducts from 1.8 ns or more before LS2 to 2.5 ns or more
   after it.
-- HS is off with GHS within 0.1 V of VRECT or above, whenever LS1 is on and whenever EN is low.
+- HS is off with GHS within 0.1 V of VRECT or above, whenever LS1 is on and whenever EN is low
+  (not yet met near VRECT 0.75 V at storage 1.5 V, slow_cold: design-notes, drv, note 11).
   HS's final stage sits on VRECT (pull-up pmos and its level shifter on VRECT, pull-down and a
   VRECT-side nmos driven from the storage domain), so GHS's off level is VRECT at every point of
   the piezo period; HS's gate charge comes from VRECT.
