@@ -98,8 +98,40 @@ unless another run is named.
    1.5 V) and the VRECT-side nmos 10 -> 20 um. Worst over the sweep now -0.076 V (ss), -0.056 V (tt),
    -0.046 V (ff).
 
-Open: the dead time comes from IBD, which the bench holds at 100 nA at every corner; bias's real
-spread moves d, and the dead times with it (the on-time does not depend on d).
+8. **About 25 node transitions a CLK edge (run length, review R22).** CLK ran through an inverter,
+   a NAND and an inverter to ON0, down four units of two inverters each, then through two-stage
+   gates (NAND and inverter for LS2, NOR3 and two inverters for LS1, OAI21 and inverter for each
+   HS command) and the level shifter: 23 logic nodes and 4 series nodes swung more than 0.3 V
+   within 20 ns of each edge (exploratory drv_ontime run at tt with every node saved, storage
+   2.0 V); 19,295 time points for the bench (project options). Fix: ON0 from one NOR of CLK and
+   not-EN; units of one long-channel inverter (1u/2u, 2.8 um), taps alternating in polarity, LS2
+   still two identical stages from ON0; each command one gate that reads the taps in the polarity
+   they have (AOI21 for HS's pull-down, a NOR3 that drives LS1's gate itself, a NOR2 for the
+   pull-up command that the level shifter and XFT share, set by ON0 directly). Now 13 logic nodes
+   an edge (3 series nodes at CLK rise), 71 -> 49 MOS devices; 15,774 time points (same run, tt).
+9. **HS-off to LS1-on gap negative with a fast last unit.** With the fourth unit a 1 um channel
+   inverter, LS1 came on 0.54 ns (1.5 V) and 0.25 ns (3.0 V) before HS was off, and GHS sat 1.05 V
+   under VRECT while LS1 conducted (exploratory drv_ontime, tt). Cause: the HS-off path is now three
+   short stages and the pull-up (hs, hsb, lsy), LS1's only t4 and the NOR3. Fix: a long-channel
+   fourth unit (below).
+10. **LX1 further below VSS at HS off.** With t4's nmos in LS1's NOR3 at 1 um, stress_hs read
+   2.74 V at tt against 2.46 V before (signoff sim drv_ontime). At 4 um it read 2.49 V, but with
+   VRECT at 2.41 V and storage 1.5 V, slow_cold (review R16's case; exploratory drv_ontime copy with
+   VRECT at 2.41 V), VRECT - LX1 reached 3.59 V (LX1 -1.37 V) against 3.37 V with the old driver,
+   though the gap was shorter (2.42 against 2.97 ns). Cause: t4 is a slow ramp, already sagging
+   when LX1 falls; LS1's gate-drain capacitance kicked GLS1 to -0.63 V, so LS1's reverse channel
+   clamped LX1 only lower. Fix: that nmos 12 um, the fourth unit 2u/4u at 2.6 um: 3.35 V in the
+   same run (with 2.8 um 3.29 V, but the gap at 1.5 V, fast_hot, grew to 3.77 ns against the old
+   3.65 ns); 3.40 V after note 11's XFT change; stress_hs 2.33-2.42 V over the corners (signoff
+   sim). Still over 3.3 V, as before: R16 open.
+11. **GHS 0.13 V below VRECT at LS1's turn-on, VRECT near 0.75 V, storage 1.5 V, slow_cold.** Found
+   in the sweep of note 4 (VRECT 0 -> 2.2 -> 0 V in 16 us under switching, exploratory); the old
+   driver gave -0.051 V there (-0.066 V at 3.0 V storage, both drivers). Cause not traced: LS1's
+   turn-on now comes from one gate on t4, and XFT's gate (hsb) two stages after t3. Fix, in part:
+   XFT 20 -> 30 um: -0.115 V in that sweep, -0.099 V on a slower 0.5-1.0 V ramp (old driver
+   -0.075 V). Open: still beyond -0.1 V; the drv_ontime rows (VRECT 1.7 V) do not see it.
+
+The dead times follow storage as inverter delays do (the units need no bias current).
 
 ## osc
 
