@@ -1,6 +1,7 @@
 dpath: forward drop, cut leakage and cold start of the direct charging path (schematic)
 * dpath takes VHI from the real drv (its selector) in every case; drv idles (EN low, CLK low,
-* its switch outputs unloaded since nothing switches). Copies run side by side in one transient:
+* its switch outputs unloaded since nothing switches; its LX2 input at VSS, so the damper's
+* detector rests). Copies run side by side in one transient:
 *  drop:  storage held at {vdd} through 10 Ohm into 10 nF, CUT low through 1 kOhm,
 *         50, 100 and 200 uA forced into VRECT (100 pF beside it); vdrop = VRECT - VSTOR
 *  leak:  storage held at 3.0 V, CUT high through 1 kOhm (a VSTOR-domain signal),
@@ -16,7 +17,7 @@ dpath: forward drop, cut leakage and cold start of the direct charging path (sch
 
 * one dpath with its VHI source (drv); ammeters on dpath's VSTOR and VHI pins
 .subckt dpbench VR VST CUTI IST IHI ENI
-Xd clkl ENI VST VR vhi ghs gls1 gls2 0 drv
+Xd clkl ENI VST VR vhi ghs gls1 gls2 0 gdm 0 drv
 Vclk clkl 0 0
 Vis VST vstp 0
 Vih vhi vhip 0

@@ -45,7 +45,7 @@ XNC Y C VN VN sg13_hv_nmos w=1u l=0.45u
 .ends drv_aoi21
 
 * ---- the driver ----
-.subckt drv CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 VSS
+.subckt drv CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 LX2 GDM VSS
 
 XI1 EN enb VSTOR VSS drv_inv wn=1u wp=2u
 * ON0 = (not CLK) and EN in one gate; enb's pmos on top holds the series node at VSTOR.
@@ -117,6 +117,39 @@ XFN GHS hs VSS VSS sg13_hv_nmos w=14u l=0.45u ng=2
 * capacitance. 30 um: with 20 um GHS dipped 0.13 V below a 0.75 V VRECT at LS1's turn-on
 * (storage 1.5 V, slow_cold).
 XFT VRECT hsb GHS VSS sg13_hv_nmos w=30u l=0.45u ng=3
+
+* End-of-discharge detector and the damper's gate GDM (pstage's damper across L). LX2 couples to X
+* through XCD; XHX holds X at VSTOR with its gate G one pmos threshold below VSTOR, so it carries
+* only tens of nA while X is below VSTOR, but clamps X within about 0.2 V above it (exponentially
+* harder): LX2's rise at LS2 off leaves X near VSTOR whatever LX2's peak, and LX2's first fall
+* then pulls X down by most of its own swing. XPD sets the latch once X is a threshold below VSTOR:
+* the discharge's slow decline (about 0.3 V in all) stays short of it; the fall at the end of the
+* discharge, or a weak cycle's fall from 1-2 V, passes it. on0 resets the latch at CLK fall and
+* holds it reset in the on-phase, where G sits at VSS (XHX then holds X hard). No static current.
+* coupling 54 fF (6u x 6u): most of LX2's swing reaches X (X's own load about 10 fF)
+XCD LX2 X cap_cmim w=6u l=6u
+* G: diode-connected XPR, connected by XPS while on0 is low; XNG holds G at VSS while on0 is high
+* (P then sits at VSTOR, no floating node). 1u each: G settles within about 2 ns of CLK rise
+XPR P G VSTOR VSTOR sg13_hv_pmos w=1u l=0.4u
+XPS G on0 P VSTOR sg13_hv_pmos w=1u l=0.4u
+XNG G on0 VSS VSS sg13_hv_nmos w=1u l=0.45u
+* hold and clamp, matched to XPR (same length), twice its width
+XHX X G VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u
+* detector: pulls S up once X is a threshold below VSTOR; 6u wins against the latch's 0.5u/20u
+* with X about 0.7 V below VSTOR
+XPD S X VSTOR VSTOR sg13_hv_pmos w=6u l=0.4u
+* latch: sb = not S, threshold low (2u/1u) so that a weak cycle's fall sets it sooner; keeper
+* pmos holds S high once set, long nmos holds it low until then
+XSI S sb VSTOR VSS drv_inv wn=2u wp=1u
+XSKP S sb VSTOR VSTOR sg13_hv_pmos w=1u l=0.4u
+XSKN S sb VSS VSS sg13_hv_nmos w=0.5u l=20u
+* reset on on0, dominant over the keeper's 1u pmos and the detector's 6u
+XRS S on0 VSS VSS sg13_hv_nmos w=3u l=0.45u
+* once set, X is pulled back to VSTOR (the detector lets go; X's dip below VSS is cut short)
+XRX X sb VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u
+* GDM = not (sb or on0): on0 opens the damper directly at CLK fall, before HS turns on (one unit
+* later). 3u/6u against the damper's 40 um gate and its wire (about 100 fF)
+XGD sb on0 GDM VSTOR VSS drv_nor2 wn=3u wp=6u
 
 * VHI selector for dpath: cross-coupled pmos, wells on VHI, 4 um each (static load only).
 XSR VHI VSTOR VRECT VHI sg13_hv_pmos w=4u l=0.4u

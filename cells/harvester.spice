@@ -23,8 +23,8 @@
 
 .subckt harvester_core PZP PZN LX1 LX2 VS_PS VS_DRV VS_OSC VS_BIAS VS_PG VS_DP VSS PD DUTY PG
 Xrect  PZP PZN VRECT VSS rect
-Xps    VRECT LX1 LX2 VS_PS GHS GLS1 GLS2 VSS pstage
-Xdrv   CLK EN VS_DRV VRECT VHI GHS GLS1 GLS2 VSS drv
+Xps    VRECT LX1 LX2 VS_PS GHS GLS1 GLS2 GDM VSS pstage
+Xdrv   CLK EN VS_DRV VRECT VHI GHS GLS1 GLS2 LX2 GDM VSS drv
 Xosc   VS_OSC VSS IBO EN DUTY CLK osc
 Xbias  VS_BIAS VSS PD PDH IBO IBP VREF RDY bias
 Xpg    VS_PG VSS IBP VREF RDY PDH PG OV EN CUT pgood
@@ -39,6 +39,7 @@ Xw_lx2    LX2   VSS cparasitic c=150f   ; LS2 and ZCS to the LX2 pad, wide
 Xw_ghs    GHS   VSS cparasitic c=20f    ; drv to HS gate, ~100 um
 Xw_gls1   GLS1  VSS cparasitic c=20f    ; drv to LS1 gate, ~100 um
 Xw_gls2   GLS2  VSS cparasitic c=20f    ; drv to LS2 gate, ~100 um
+Xw_gdm    GDM   VSS cparasitic c=20f    ; drv to the damper's gate, ~100 um
 Xw_vhi    VHI   VSS cparasitic c=40f    ; drv to dpath, ~250 um
 Xw_clk    CLK   VSS cparasitic c=20f    ; osc to drv, ~150 um
 Xw_en     EN    VSS cparasitic c=40f    ; pgood to osc and drv, ~250 um

@@ -7,15 +7,18 @@
 *        GHS    HS gate, from drv; low = on, off level VRECT (drv's final HS stage sits on VRECT)
 *        GLS1   LS1 gate, from drv; high = on (VSS..VSTOR)
 *        GLS2   LS2 gate, from drv; high = on (VSS..VSTOR)
+*        GDM    damper gate, from drv; high = on (VSS..VSTOR): closed from the end of the discharge
+*               to the next CLK fall
 *        VSS    ground
 *
 * CLK low (on-phase, 200 ns): HS and LS2 charge the 100 uH inductor from VRECT to
 * Ipk = V D T / L (3.5 mA at a 1.74 V piezo peak). CLK high: LS1 holds LX1 at VSS and the
-* inductor empties through the ZCS into storage (about 0.13 us), then LX2 rings (about 2 pF
-* on LX2 against the 100 uH, 80-105 ns a period) down to -0.4 to -0.6 V, where LS2's drain junction and the
-* pair's reverse conduction clamp it. At 3.0 V storage that puts 3.4-3.6 V on the ZCS's
-* gate-source and the upper LS2's gate-drain for some tens of ns a cycle (a listed limit; the
-* damping switch the architecture allows is not fitted in this cut).
+* inductor empties through the ZCS into storage (about 0.13 us). LX2 would then ring (about 2 pF
+* on LX2 against the 100 uH, 80-105 ns a period) down to -0.4 to -0.6 V, LS2's drain junction,
+* which put 3.4-3.6 V on the ZCS's gate-source and the upper LS2's gate-drain at 3.0 V storage
+* (review R15). The damper across L (switch and rppd, LX2 to LX1; LX1 sits at VSS through LS1)
+* is closed by drv's end-of-discharge detector on LX2's first fall and opened at CLK fall, so LX2
+* settles near VSS instead (design notes, pstage 4).
 *
 * Measured at tt, 20 %, storage held at 2.0 V, VRECT held at levels from 0.5 to 1.74 V and the
 * losses averaged over a 1.74 V sine (drv driving, CLK 1 MHz): HS 5.8 uW, LS1 4.9 uW (with
@@ -36,7 +39,7 @@
 * LS2's switched half sit at their 20 Ohm bound (their optimum against storage-side gate
 * charge is 235 um and 410 um).
 
-.subckt pstage VRECT LX1 LX2 VSTOR GHS GLS1 GLS2 VSS
+.subckt pstage VRECT LX1 LX2 VSTOR GHS GLS1 GLS2 GDM VSS
 
 * High side: pmos VRECT-LX1, well on VRECT (a well on VHI would add 0.3-0.4 V of threshold
 * at 30 % duty and 3.0 V storage). 1200 um: 35 Ohm at VRECT 1.0 V slow_cold, 7.4 Ohm at
@@ -64,4 +67,16 @@ XLS2L LS2M GLS2 VSS VSS sg13_hv_nmos w=300u l=0.45u ng=30
 * current at 0.5-0.6 V (tt, ss -40 C, ff 85 C), far inside the 2 % of review R9.
 XZCS VSTOR VSTOR LX2 VSTOR sg13_hv_pmos w=1000u l=0.4u ng=100
 
+* Damper across L: LX2 - DMU (gate VSTOR) - DML (gate GDM) - rppd - LX1. Cascoded like LS2, since
+* LX2 reaches storage plus the ZCS drop; the rppd on LX1's side degenerates DML when LX1 dips
+* below VSS at HS off, so the open damper passes little there. About 0.27 kOhm in all at 3.0 V
+* storage (0.37 at 1.5 V): LX2's whole tank (about 7 pF with the inductor's winding) rings with up
+* to V sqrt(C/L) = 0.7 mA, and LX2 must stay above -0.3 V; far below critical damping (2 kOhm),
+* so LX2 settles in a few ns with no ring.
+* upper: gate on VSTOR, 40 um: about 30 Ohm at 3.0 V
+XDMU LX2 VSTOR DMB VSS sg13_hv_nmos w=40u l=0.45u ng=4
+* lower, switched: 40 um, 0.15 pC a cycle from storage at 2.0 V
+XDML DMB GDM DMR VSS sg13_hv_nmos w=40u l=0.45u ng=4
+* 2 um wide for the mA-level peak as it closes on a high LX2; 0.65 squares + contacts: 0.20 kOhm
+XRDM DMR LX1 VSS rppd w=2u l=1.3u
 .ends pstage

@@ -38,14 +38,32 @@ storage held at 2.0 V, VRECT held at 0.5-1.74 V, averaged over a 1.74 V sine (tt
    100 um. Fix: ZCS 1000 um; pstage now 19 nA, drv 2 nA, dpath 1.3 nA. The ZCS drop loss rises by about
    2 uW (56 uW of the 70).
 
-3. **Listed, not fixed: LX2 rings below VSS.** After the ZCS stops, LX2 falls from storage + 0.6 V and
+3. **LX2 rang below VSS after the discharge (review R15).** After the ZCS stops, LX2 falls from storage + 0.6 V and
    rings through VSS; LS2's drain junction and the pair's reverse conduction clamp it at -0.43 V
    (fast_hot) to -0.61 V (slow_cold). At 3.0 V storage that puts 3.43-3.61 V on the ZCS's gate-source
    and the upper LS2's gate-drain for tens of ns a cycle, above the 3.3 V rating (the kit's own SOA
    check, off by default, flags 3.0 V). The damping switch the architecture allows would stop the
    swing; it needs a detector for the end of the discharge, since a fixed delay misses short
    discharges. The ZCS's source-well junction is no problem: under 0.01 % of the ZCS current
-   (R9 allows 2 %).
+   (R9 allows 2 %). Fix: the damper across L below (note 4), with drv's detector (drv, note 12).
+
+4. **The damper across L.** LX2 - upper nmos (gate VSTOR, 40 um) - switched nmos (gate GDM, 40 um)
+   - rppd 2u x 1.3u (0.20 kOhm tt, 0.22 kOhm slow_cold) - LX1, which LS1 holds at VSS in the
+   off-phase. Not a switch loop round L (review R20): the ring's energy goes into the resistor in a
+   few ns and no current is carried into the next on-phase. The rppd sits on LX1's side, where it
+   degenerates the switched device while LX1 dips below VSS at HS off with the damper open. The
+   energy into the rppd, I^2 R over one period, is the energy left on LX2's tank (about 7 pF with
+   the inductor's winding) when the damper closes: 9.0 pJ a cycle at 2.0 V storage and 20.7 pJ at
+   3.0 V (tt; 10.7 and 23.4 pJ slow_cold); the free ring lost the same energy in LS2's junction
+   and the inductor's resistance.
+
+5. **0.42 kOhm left LX2 at -0.28 V in the whole circuit.** With 20 um switches and a 2u x 3u rppd
+   (0.6 kOhm in all at 2.0 V), drv_ontime read LX2 no lower than -0.12 V, but the 30 us harvest
+   probe (storage 2.0 V, tt) went to -0.277 V every cycle. Cause: the bench had a bare 100 uH; the
+   harvest benches' inductor has 5 pF across its winding, so LX2's tank is about 7 pF, its ring
+   slower (fall from 2.4 V to 0 V in about 25 ns) and its current at the damper's closing about
+   0.5 mA. Fix: 40 um switches and 0.20 kOhm (about 0.27 kOhm in all at 3.0 V): -0.139 V in the
+   same probe; drv_ontime now has the winding's 5 pF and LX2's 150 fF of wire.
 
 ## drv
 
@@ -130,6 +148,55 @@ unless another run is named.
    turn-on now comes from one gate on t4, and XFT's gate (hsb) two stages after t3. Fix, in part:
    XFT 20 -> 30 um: -0.115 V in that sweep, -0.099 V on a slower 0.5-1.0 V ramp (old driver
    -0.075 V). Open: still beyond -0.1 V; the drv_ontime rows (VRECT 1.7 V) do not see it.
+
+12. **The first end-of-discharge detector fired late and missed weak cycles.** X was held at
+   VSTOR by a 0.5u/20u pmos with its gate on VSS (0.26-0.95 uA), the detector pmos was 2 um
+   against a cross-coupled latch on GDM. It fired 8-12 ns after LX2 fell through storage (LX2 at
+   0.42-0.48 V), and not at all on a weak cycle (VRECT 0.6 V, LX2 peak 1.27 V at 3.0 V storage):
+   LX2 rang to -0.48 V, 3.48 V on the ZCS (exploratory drv_ontime at tt with a VRECT-0.6 V copy).
+   Cause: a current-source hold is symmetric, so LX2's rise lifts X by as much as its fall takes
+   back: X was 0.45 V above VSTOR at the weak peak and only 0.59 V below it with LX2 at -0.48 V;
+   and the 2 um pmos needed X 1.5 V below VSTOR to tip the latch with GDM's load on it. Fix: the
+   hold pmos's gate G sits one threshold below VSTOR (a diode-connected replica, switched in while
+   on0 is low; G at VSS in the on-phase, so X is held hard there): tens of nA while X is below
+   VSTOR, an exponential clamp above it (X 0.23 V above VSTOR at the weak peak); coupling
+   capacitor 54 fF; a 6 um detector into a small set-reset latch node with a low-threshold
+   inverter; GDM from a NOR of the latch and on0, so that CLK fall opens the damper in one gate.
+   Then it fired 3.1-4.2 ns after LX2 falls through storage (LX2 still at 0.7-2.1 V) with the bare
+   inductor, 7.6-8.9 ns with the winding's 5 pF (LX2 at 0.95-2.4 V; signoff sim drv_ontime).
+13. **The weak-cycle case needs an on-time, not a VRECT.** A copy at VRECT 0.7 V peaked at 3.44 V
+   at tt (reached storage) but only 0.62 V at slow_cold; at fast_hot 0.5 V already gives 2.09 V
+   (exploratory sweeps of VRECT 0.5-0.9 V at 3.0 V storage). HS sits at its threshold there, so
+   the peak moves steeply with VRECT and the corner. Fix in the bench: a shorter on-time sets the
+   inductor's peak. VRECT 1.7 V with CLK low 6 ns (bare inductor: peaks 1.47 V tt, 1.51 V
+   slow_cold, fired above VSS) failed once the winding's 5 pF was in (note 15); VRECT 0.8 V with
+   CLK low 48 ns peaks at 1.43 V at slow_cold and fires at LX2 = 0.15 V.
+14. **Open: cycles whose LX2 peaks below about 1 V still ring below -0.3 V.** At slow_cold,
+   VRECT 0.7 V, storage 3.0 V, LX2 peaked at 0.62 V, the detector fired at LX2 = -0.40 V and LX2
+   reached -0.53 V (3.53 V on the ZCS; exploratory drv_ontime copy); with a 2 ns CLK low, peaks
+   of 0.70 V (tt) and 0.93 V (slow_cold) reached -0.41 V and -0.36 V. Peaks of 1.47 V and more
+   fire above VSS and stay above -0.14 V. Cause: between X's clamp
+   (about 0.2 V above VSTOR) and the detector's trip with the latch's delay (about 0.8-1.0 V
+   below) X must fall about 1 V, which such a cycle reaches only below VSS. Not fixed: a clamp
+   one threshold lower (two stacked replicas) would narrow the window, at a few nA of standing
+   current. In the 30 us harvest probe (tt, storage 2.0 V) one cycle near the piezo's zero crossing
+   peaked at 0.44 V and reached -0.41 V (11.6 us); the others of 5-30 us stayed above -0.14 V.
+15. **Open: LX1's fall at HS off kicks a weak cycle's LX2 below VSS.** With the inductor's 5 pF
+   winding capacitance, LX1's fall from VRECT at HS off (one unit after LS2 off) pulls LX2 down by
+   about 5/7 of it while a weak cycle's LX2 has hardly risen: -0.35 V at VRECT 0.8 V, slow_cold,
+   and -0.9 V with VRECT 1.7 V and a 6 ns on-time (exploratory and signoff drv_ontime). The damper
+   is open then and cannot help (it would tie LX2 to the falling LX1). This is a dead-time dip at
+   HS off, not the ring after the discharge; it lasts about 5 ns. drv_ontime prints it as
+   lx2_min_v_weak and vgd_max_ls2u_v_weak. Not fixed: HS turning off before LS2 in weak cycles
+   would avoid it, but LS2 is the timing master.
+
+16. **The damper did not shorten the whole-circuit run.** 30 us harvest probe at tt (storage 2.0 V,
+   project options): 49,562 transient time points, 1,343 accepted a us over 20-30 us, against
+   49,142 and 1,293 without the damper. The off-phase after the discharge now costs 5 points a
+   50 ns (the ring's points are gone), but the end of the discharge costs about 200 (LX2's fall,
+   the damper's few-ns settling, X, S, sb, GDM), where the ring's first swing cost less. Open
+   (run length, review R13): fewer points there need a slower damper closing or fewer detector
+   nodes.
 
 The dead times follow storage as inverter delays do (the units need no bias current).
 

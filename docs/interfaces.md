@@ -21,8 +21,8 @@ first-cut table of the architecture, the reason is given here and in docs/design
 | block | ports (in order) | notes |
 |---|---|---|
 | rect | PZP PZN VRECT VSS | gate cross-coupled, 2 PMOS (wells on VRECT) + 2 NMOS |
-| pstage | VRECT LX1 LX2 VSTOR GHS GLS1 GLS2 VSS | HS well on VRECT, not VHI (a well on VHI starves HS of overdrive at 30 % and high storage); LS2 two NMOS in series, upper gate on VSTOR (LX2 reaches storage plus the ZCS drop) |
-| drv | CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 VSS | makes VHI; GHS low = HS on |
+| pstage | VRECT LX1 LX2 VSTOR GHS GLS1 GLS2 GDM VSS | HS well on VRECT, not VHI (a well on VHI starves HS of overdrive at 30 % and high storage); LS2 two NMOS in series, upper gate on VSTOR (LX2 reaches storage plus the ZCS drop); the damper across L (LX2 to LX1: cascoded NMOS switch, gate GDM, and rppd), high = closed |
+| drv | CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 LX2 GDM VSS | makes VHI; GHS low = HS on; LX2 is the end-of-discharge detector's input (a capacitor, no DC load), GDM the damper's gate |
 | osc | VSTOR VSS IBO EN DUTY CLK | DUTY is the raw pin: its pull-down and keeper are here; makes its own VH, VL from IBO through rppd, so that DUTY can switch the tap |
 | bias | VSTOR VSS PD PDH IBO IBP VREF RDY | PD is the raw pin: its pull-down and keeper are here; PDH is PD buffered, active high |
 | pgood | VSTOR VSS IBP VREF RDY PDH PG OV EN CUT | EN = RDY and PG and not OV and not PDH; CUT = PG or PDH |
@@ -74,6 +74,16 @@ first-cut table of the architecture, the reason is given here and in docs/design
   on", so GHS = VRECT; LS1 and LS2 have no drive and stay off.
 - EN low: HS, LS1 and LS2 off; osc holds its capacitor at VL with CLK high, so that the first
   on-phase after EN rises is whole.
+- Damper (GDM high = closed): an end-of-discharge detector in drv (LX2 coupled through 54 fF to a
+  node held at VSTOR, a pmos that trips once that node falls a threshold below VSTOR, a set-reset
+  latch) closes it on LX2's first fall after LS2 turns off, whatever LX2's peak down to about
+  1.2 V; ON0 resets the latch and opens the damper directly (GDM = not (set or ON0)) at CLK fall,
+  one unit before HS turns on, and holds it open through the on-phase. Bench drv_ontime (inductor
+  with its 5 pF winding): closed 7.6-8.9 ns after LX2 falls through storage, open 1.4-1.6 ns
+  before HS conducts (rows drv_lx2_min, drv_lx2_ring_weak, drv_damper_open). Cycles whose LX2 peaks
+  below about 1 V still ring below -0.3 V, and LX1's fall at HS off kicks a weak cycle's LX2
+  below VSS before the ring (design notes, drv 14, 15). The damper stays closed while EN is low
+  (ON0 low).
 - VHI = max(VRECT, VSTOR) from a passive cross-coupled selector with a hold capacitor: dpath's
   wells and static cut level are its only load.
 
