@@ -9,18 +9,55 @@
 #   measure::worst which values          the least ("min") or greatest ("max") of several values
 #   measure::span_pct values             100 (max - min) / min
 #   measure::min_where t y c thr t0 t1   the least y where c is above thr
+#   measure::extreme which t y t0 t1     the least ("min") or greatest ("max") y inside t0..t1
+#   measure::points t t0 t1              how many time points lie inside t0..t1
+#   measure::decimal x                   x read as a decimal number ("010" is ten, never octal eight)
 #
 # A window outside the data, a waveform with no cycle, a load that takes no power, or an empty or
-# non-numeric list is an error, never a zero.
+# non-numeric list is an error, never a zero. A window may pass the data's ends by up to half the
+# smallest time step of the data: a run whose last point lands a few ulps before the window's end
+# (ngspice adds its step to the time until it reaches the stop) still holds the whole window.
 
 namespace eval measure {}
 
+# x as a decimal number (a double): digits with an optional fraction and exponent. Tcl's expr reads
+# "010" as octal eight and refuses "08"; hexadecimal, nan and inf are no numbers here.
+proc measure::decimal {x} {
+    if {![regexp {^\s*[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?\s*$} $x]} {
+        error "measure: '$x' is not a number"
+    }
+    scan $x %lf d
+    return $d
+}
+
+# The smallest step between two time points that differ (the solver's least step); 0 when all are equal.
+proc measure::least_step {t} {
+    set least 0.0
+    set prev [lindex $t 0]
+    foreach x [lrange $t 1 end] {
+        set dt [expr {$x - $prev}]
+        if {$dt > 0 && ($least == 0.0 || $dt < $least)} { set least $dt }
+        set prev $x
+    }
+    return $least
+}
+
+# The window, each end drawn in to the data where it passes it by no more than half the least step;
+# an error where it passes by more.
 proc measure::check_window {t t0 t1} {
     if {[llength $t] < 2} { error "measure: fewer than two samples" }
     if {!($t1 > $t0)} { error "measure: empty window $t0..$t1" }
-    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
-        error "measure: window $t0..$t1 s is outside the data [lindex $t 0]..[lindex $t end] s"
+    set first [lindex $t 0]
+    set last [lindex $t end]
+    if {$t0 < $first || $t1 > $last} {
+        set slack [expr {0.5 * [measure::least_step $t]}]
+        if {$t0 < $first - $slack || $t1 > $last + $slack} {
+            error "measure: window $t0..$t1 s is outside the data $first..$last s"
+        }
+        set t0 [expr {max($t0, $first)}]
+        set t1 [expr {min($t1, $last)}]
     }
+    return [list $t0 $t1]
 }
 
 # Value of y at time x, by linear interpolation; k is an index with t(k) <= x <= t(k+1).
@@ -32,7 +69,7 @@ proc measure::interp {t y k x} {
 }
 
 proc measure::integral {t y t0 t1} {
-    measure::check_window $t $t0 $t1
+    lassign [measure::check_window $t $t0 $t1] t0 t1
     if {[llength $t] != [llength $y]} { error "measure: [llength $t] times but [llength $y] values" }
     set n [llength $t]
     set sum 0.0
@@ -63,6 +100,7 @@ proc measure::difference {a b} {
 }
 
 proc measure::mean {t y t0 t1} {
+    lassign [measure::check_window $t $t0 $t1] t0 t1
     return [expr {[measure::integral $t $y $t0 $t1] / ($t1 - $t0)}]
 }
 
@@ -102,7 +140,7 @@ proc measure::crossings {t y thr dir t0 t1} {
 # A gate that is on while LOW (the high side's PMOS): the on-time runs from a falling crossing to the
 # next rising one. Whole cycles only, falling edge to falling edge, inside the window.
 proc measure::duty_low {t g thr t0 t1} {
-    measure::check_window $t $t0 $t1
+    lassign [measure::check_window $t $t0 $t1] t0 t1
     set falls [measure::crossings $t $g $thr fall $t0 $t1]
     set rises [measure::crossings $t $g $thr rise $t0 $t1]
     set on 0.0
@@ -123,17 +161,14 @@ proc measure::duty_low {t g thr t0 t1} {
         on_s $on period_s $period cycles $cycles]
 }
 
+# The values as decimal numbers; an error for an empty list or anything that is not a number.
 proc measure::numbers {values} {
     if {[llength $values] == 0} { error "measure: no values" }
-    foreach x $values {
-        if {![string is double -strict $x] || [string match -nocase "*nan*" $x] || [string match -nocase "*inf*" $x]} {
-            error "measure: '$x' is not a number"
-        }
-    }
+    return [lmap x $values { measure::decimal $x }]
 }
 
 proc measure::worst {which values} {
-    measure::numbers $values
+    set values [measure::numbers $values]
     set w [lindex $values 0]
     foreach x $values {
         switch -- $which {
@@ -153,7 +188,7 @@ proc measure::span_pct {values} {
 }
 
 proc measure::min_where {t y c thr t0 t1} {
-    measure::check_window $t $t0 $t1
+    lassign [measure::check_window $t $t0 $t1] t0 t1
     set best ""
     foreach x $t a $y b $c {
         if {$x < $t0 || $x > $t1 || $b <= $thr} continue
@@ -185,9 +220,35 @@ proc measure::pulses {t y thr t0 t1} {
     return $out
 }
 
-# Value of y at time x (linear interpolation).
+# The least ("min") or greatest ("max") y inside t0..t1: the samples there and y at both ends of the
+# window (interpolated), nothing before t0 or after t1.
+proc measure::extreme {which t y t0 t1} {
+    lassign [measure::check_window $t $t0 $t1] t0 t1
+    if {[llength $t] != [llength $y]} { error "measure: [llength $t] times but [llength $y] values" }
+    set vals [list [measure::at $t $y $t0] [measure::at $t $y $t1]]
+    foreach x $t a $y {
+        if {$x >= $t0 && $x <= $t1} { lappend vals $a }
+    }
+    return [measure::worst $which $vals]
+}
+
+# How many time points lie inside t0..t1 (the solver's accepted points, as the raw file holds them).
+proc measure::points {t t0 t1} {
+    lassign [measure::check_window $t $t0 $t1] t0 t1
+    set n 0
+    foreach x $t { if {$x >= $t0 && $x <= $t1} { incr n } }
+    return $n
+}
+
+# Value of y at time x (linear interpolation); x may pass the data's ends by half the least step.
 proc measure::at {t y x} {
-    if {$x < [lindex $t 0] || $x > [lindex $t end]} { error "measure: time $x is outside the data" }
+    set first [lindex $t 0]
+    set last [lindex $t end]
+    if {$x < $first || $x > $last} {
+        set slack [expr {0.5 * [measure::least_step $t]}]
+        if {$x < $first - $slack || $x > $last + $slack} { error "measure: time $x is outside the data" }
+        set x [expr {min(max($x, $first), $last)}]
+    }
     set k [lsearch -bisect -real $t $x]
     if {$k < 0} { set k 0 }
     if {$k >= [llength $t] - 1} { return [lindex $y end] }

@@ -13,6 +13,8 @@ proc main {argv} {
     if {[llength $argv] < 1 || [llength $argv] > 2} { error "usage: tclsh post_ctrl.tcl RAW \[CYCLES\]" }
     lassign $argv path n
     if {$n eq ""} { set n 20 }
+    # A count, read as decimal ("010" is ten periods, not eight).
+    if {![regexp {^[0-9]+$} $n] || [scan $n %d n] != 1 || $n < 1} { error "CYCLES '$n' is not a count" }
     set raw [post::raw $path]
     set t [rawfile::vec $raw time]
     set vs [rawfile::vec $raw v(vstor)]

@@ -3,8 +3,9 @@
 #   tclsh scripts/post_harvest.tcl RAW [T0 T1 L]
 #
 # RAW is read in $SIGNOFF_DIR when that is set (signoff's run folder), else as given. The window
-# T0..T1 (default 50 us .. 150 us: 50 us of settling, then one 10 kHz piezo period) must hold whole
-# periods of the piezo. L (default 100e-6 H) is the bench inductor, for the DCM formula 2L/(D^2 T).
+# T0..T1 (default 15 us .. 115 us: the bench piezo starts at its crest near its steady state, then
+# one 10 kHz piezo period) must hold whole periods of the piezo. L (default 100e-6 H) is the bench
+# inductor, for the DCM formula 2L/(D^2 T). Arguments are read as decimal numbers.
 #
 # Vectors the deck must write (names as in benches/harvest.sp):
 #   v(pzp) v(pzn) i(vipz)   transducer terminals and the current into the macro's PZP pin
@@ -20,9 +21,12 @@
 #   duty_pct fsw_mhz  the high-side gate (active low), over 20 us around the piezo's first peak
 #   rin_formula_kohm  2 L / (D^2 T) from that measured duty and period: the DCM converter's design law
 #   hs_off_margin_v   least (GHS - VRECT) while LS1 is on (HS must be off then)
-#   lx2_min_v         lowest LX2 (ring after the ZCS stops)
+#   lx2_min_v         lowest LX2 inside the window (ring after the ZCS stops)
 #   zcs_well_pct      charge through the ZCS's source-well junction as a share of all the charge the
 #                     ZCS passes (vectors zcs_ids and zcs_isb, the device's own currents)
+#   points_per_cycle  the time points the raw file holds inside the window (the solver's accepted
+#                     points) over the high side's switching cycles there: the run's cost, a count
+#                     (design review R22)
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
@@ -31,9 +35,12 @@ proc main {argv} {
         error "usage: tclsh post_harvest.tcl RAW \[T0 T1 L\]"
     }
     lassign $argv path t0 t1 lind
-    if {$t0 eq ""} { set t0 50e-6 }
-    if {$t1 eq ""} { set t1 150e-6 }
+    if {$t0 eq ""} { set t0 15e-6 }
+    if {$t1 eq ""} { set t1 115e-6 }
     if {$lind eq ""} { set lind 100e-6 }
+    set t0 [measure::decimal $t0]
+    set t1 [measure::decimal $t1]
+    set lind [measure::decimal $lind]
     set raw [post::raw $path]
     set t [rawfile::vec $raw time]
     set v [measure::difference [rawfile::vec $raw v(pzp)] [rawfile::vec $raw v(pzn)]]
@@ -65,8 +72,19 @@ proc main {argv} {
     set rin_formula [expr {2.0 * $lind / ($dd * $dd * $period)}]
 
     set margin [post::hs_margin $raw $t0 $t1]
-    set lx2 [rawfile::vec $raw v(lx2)]
-    set lx2min [measure::worst min [lrange $lx2 [lsearch -bisect -real $t $t0] end]]
+    set lx2min [measure::extreme min $t [rawfile::vec $raw v(lx2)] $t0 $t1]
+
+    # The high side's cycles in the window: its gate's falls through half of VRECT (judged at each
+    # instant, since VRECT follows the piezo), each at least half a period after the one before, so
+    # that a gate that wavers near a zero crossing of the piezo is not counted twice.
+    set hsrel [lmap g $ghs r $vrect {expr {$g - 0.5 * $r}}]
+    set cycles 0
+    set last ""
+    foreach x [measure::crossings $t $hsrel 0.0 fall $t0 $t1] {
+        if {$last eq "" || $x - $last >= 0.5 * $period} { incr cycles; set last $x }
+    }
+    if {$cycles < 1} { error "the high side never switches in $t0..$t1 s" }
+    set ppc [expr {double([measure::points $t $t0 $t1]) / $cycles}]
 
     set zi [measure::integral $t [lmap x [rawfile::vec $raw zcs_ids] {expr {abs($x)}}] $t0 $t1]
     set zj [measure::integral $t [lmap x [rawfile::vec $raw zcs_isb] {expr {abs($x)}}] $t0 $t1]
@@ -82,6 +100,7 @@ proc main {argv} {
     puts [format "hs_off_margin_v = %.4f" $margin]
     puts [format "lx2_min_v = %.4f" $lx2min]
     puts [format "zcs_well_pct = %.5f" [expr {100.0 * $zj / ($zi + $zj)}]]
+    puts [format "points_per_cycle = %.1f" $ppc]
 }
 
 post::run post_harvest { main $argv }

@@ -39,10 +39,10 @@ proc rawfile::read {path} {
         if {$invars} {
             # "\t<index>\t<name>\t<type>"
             set fields [regexp -inline -all {\S+} $line]
-            if {[llength $fields] < 3 || ![string is integer -strict [lindex $fields 0]]} {
+            if {[llength $fields] < 3 || ![regexp {^[0-9]+$} [lindex $fields 0]]} {
                 rawfile::fail $path "unreadable variable line '$line'"
             }
-            if {[lindex $fields 0] != [llength $names]} {
+            if {[scan [lindex $fields 0] %d] != [llength $names]} {
                 rawfile::fail $path "variable index [lindex $fields 0] out of order"
             }
             lappend names [string tolower [lindex $fields 1]]
@@ -58,10 +58,11 @@ proc rawfile::read {path} {
     foreach key {Flags {No. Variables} {No. Points}} {
         if {![dict exists $hdr $key]} { rawfile::fail $path "header has no '$key'" }
     }
+    # Counts are decimal: Tcl would read "010" as octal eight.
     set nvar [dict get $hdr {No. Variables}]
     set npt [dict get $hdr {No. Points}]
-    if {![string is integer -strict $nvar] || $nvar < 1} { rawfile::fail $path "bad variable count '$nvar'" }
-    if {![string is integer -strict $npt] || $npt < 2} { rawfile::fail $path "bad point count '$npt'" }
+    if {![regexp {^[0-9]+$} $nvar] || [scan $nvar %d nvar] != 1 || $nvar < 1} { rawfile::fail $path "bad variable count '$nvar'" }
+    if {![regexp {^[0-9]+$} $npt] || [scan $npt %d npt] != 1 || $npt < 2} { rawfile::fail $path "bad point count '$npt'" }
     if {[llength $names] != $nvar} {
         rawfile::fail $path "header promises $nvar variables, lists [llength $names]"
     }
@@ -92,12 +93,16 @@ proc rawfile::read {path} {
         if {[llength $tokens] > $need} { rawfile::fail $path "more values than the header says (another plot follows?)" }
         set k 0
         for {set p 0} {$p < $npt} {incr p} {
-            if {[lindex $tokens $k] != $p} { rawfile::fail $path "point index [lindex $tokens $k] where $p was due" }
+            set idx [lindex $tokens $k]
+            if {![regexp {^[0-9]+$} $idx] || [scan $idx %d] != $p} { rawfile::fail $path "point index $idx where $p was due" }
             incr k
             for {set v 0} {$v < $nvar} {incr v} {
+                # A value is read as a decimal number (scan): expr would take "010" for octal eight.
                 set x [lindex $tokens $k]
-                if {![string is double -strict $x]} { rawfile::fail $path "unreadable value '$x'" }
-                lset cols $v end+1 $x
+                if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $x] || [scan $x %lf d] != 1} {
+                    rawfile::fail $path "unreadable value '$x'"
+                }
+                lset cols $v end+1 $d
                 incr k
             }
         }

@@ -2,8 +2,10 @@
 #
 #   tclsh tests/test_measure.tcl
 #
-# Known answers come from tests/cases/harvest_known.sp, an ngspice deck with no kit devices that this
-# file runs into build/tests/. Each test is named; a test listed in tests/misses.txt (one name a line,
+# Known answers come from tests/cases/*.sp, ngspice decks with no kit devices that this file runs into
+# build/tests/, and from tests/cases/r19_known.tcl, which writes raw files with exact times there
+# (design review R19: a run ending a few ulps short of the window, LX2 outside the window,
+# octal-looking numbers). Each test is named; a test listed in tests/misses.txt (one name a line,
 # with its reason) is still run and printed, and a miss there does not fail the run. The last line
 # is "N passed, N failed" (listed misses counted apart).
 
@@ -54,6 +56,15 @@ proc fails_with {name word script} {
     result $name $ok [expr {$code == 1 ? "error was '$msg'" : "no error (returned '$msg')"}]
 }
 
+# As near, for a figure that a script computes here; an error in it is a failed test, not a crash.
+proc near_of {name script answer rel} {
+    if {[catch {uplevel 1 $script} value]} {
+        result $name 0 "error: $value"
+    } else {
+        near $name $value $answer $rel
+    }
+}
+
 proc run_script {script args} {
     global root
     set code [catch {exec tclsh [file join $root scripts $script] {*}$args 2>@1} out]
@@ -89,6 +100,8 @@ foreach case {harvest_known span_known start_known wake_known ctrl_known} {
     set code [catch {exec sh -c "cd '$work' && ngspice -b '$deck'" 2>@1} out]
     result generate_$case [expr {$code == 0}] "ngspice: $out"
 }
+set code [catch {exec tclsh [file join $root tests cases r19_known.tcl] $work 2>@1} out]
+result generate_r19_known [expr {$code == 0}] "r19_known.tcl: $out"
 if {![file exists $raw]} {
     puts "$passed passed, [incr failed] failed"
     exit 1
@@ -213,6 +226,12 @@ lassign [run_script post_start.tcl [file join $work start_known.raw] 100e-6] cod
 expect_figures start_from $out {t_start_us 60.0 0.002}
 lassign [run_script post_start.tcl [file join $work start_never.raw]] code out
 result start_never_pulsed_fails [expr {$code != 0 && [string first "never pulsed" $out] >= 0}] $out
+# Design review R23: storage must end 50 mV above its level at PG. 30 mV is no start; 60 mV is.
+lassign [run_script post_start.tcl [file join $work start_flat.raw]] code out
+result start_flat_storage_fails [expr {$code != 0 && [string first "mV needed" $out] >= 0}] $out
+lassign [run_script post_start.tcl [file join $work start_rise60.raw]] code out
+result start_rise60_runs [expr {$code == 0}] $out
+expect_figures start_rise60 $out {t_start_us 160.0 0.001 vstor_rise_v 0.060 0.01}
 
 lassign [run_script post_wake.tcl [file join $work wake_known.raw]] code out
 result wake_runs [expr {$code == 0}] $out
@@ -221,6 +240,44 @@ expect_figures wake $out {t_wake_us 4.196 0.001 ontime_first_ns 200.0 0.01}
 lassign [run_script post_ctrl.tcl [file join $work ctrl_known.raw]] code out
 result ctrl_runs [expr {$code == 0}] $out
 expect_figures ctrl $out {i_ctrl_ua 6.95 0.002 i_drv_ua 2.2 0.002 i_osc_ua 3.0 0.002 f_mhz 1.0 0.002}
+
+# ---- design review R19 ------------------------------------------------------------------------------
+# A run whose last point lands 3 ulps before the window's end is read, with the same figures; one a
+# whole step short is refused. points_per_cycle: 20,001 points over 100 high-side cycles.
+lassign [run_post [file join $work r19_end.raw]] code out
+result r19_end_ulps_read [expr {$code == 0}] $out
+expect_figures r19_end $out {rin_kohm 4.700 0.005 p_net_uw 100.0 0.005 p_in_uw 307.45 0.005
+    duty_pct 20.03 0.005 points_per_cycle 200.0 0.005 lx2_min_v -0.5 0.005}
+lassign [run_post [file join $work r19_short.raw]] code out
+result r19_short_window_refused [expr {$code != 0 && [string first "outside" $out] >= 0}] $out
+set re [rawfile::read [file join $work r19_end.raw]]
+set te [rawfile::vec $re time]
+near_of r19_at_window_end { measure::at $te [rawfile::vec $re v(vstor)] 115e-6 } 2.0 1e-12
+fails_with r19_at_a_step_past_end "outside" { measure::at $te [rawfile::vec $re v(vstor)] 115.005e-6 }
+# LX2 dips to -0.9 V at 5 us and 120 us, outside the window 15..115 us: lx2_min_v is -0.5 V.
+lassign [run_post [file join $work r19_lx2.raw]] code out
+result r19_lx2_runs [expr {$code == 0}] $out
+expect_figures r19_lx2 $out {lx2_min_v -0.5 0.005 points_per_cycle 200.0 0.005}
+set rl [rawfile::read [file join $work r19_lx2.raw]]
+set tl [rawfile::vec $rl time]
+set yl [rawfile::vec $rl v(lx2)]
+near_of r19_extreme_inside { measure::extreme min $tl $yl 15e-6 115e-6 } -0.5 1e-9
+near_of r19_extreme_whole_run { measure::extreme min $tl $yl 0 130e-6 } -0.9 1e-9
+near_of r19_extreme_max_inside { expr {1.0 + [measure::extreme max $tl $yl 15e-6 115e-6]} } 1.0 1e-9
+# Numbers are decimals: "010" is ten and "08" eight, in both orders; hexadecimal is no number.
+if {[catch {rawfile::vec [rawfile::read [file join $work r19_octal.raw]] x} xo]} { set xo "error: $xo" }
+result r19_octal_raw_read [expr {[llength $xo] == 3 && [lindex $xo 0] == 10.0 && [lindex $xo 1] == 9.5 && [lindex $xo 2] == 8.0}] "got $xo, want 10.0 9.5 8.0"
+near_of r19_octal_worst_max { measure::worst max $xo } 10.0 1e-12
+near_of r19_octal_worst_min { measure::worst min $xo } 8.0 1e-12
+near_of r19_octal_min_ab { measure::worst min {010 9.5} } 9.5 1e-12
+near_of r19_octal_min_ba { measure::worst min {9.5 010} } 9.5 1e-12
+near_of r19_octal_max_ab { measure::worst max {010 9.5} } 10.0 1e-12
+near_of r19_octal_max_ba { measure::worst max {9.5 010} } 10.0 1e-12
+near_of r19_octal_08_min { measure::worst min {9 08} } 8.0 1e-12
+near_of r19_octal_08_max { measure::worst max {08 7} } 8.0 1e-12
+near_of r19_octal_span { measure::span_pct {010 8.0} } 25.0 1e-9
+fails_with r19_hex_refused "not a number" { measure::worst max {0x10 9} }
+fails_with r19_empty_refused "not a number" { measure::decimal "" }
 
 puts ""
 if {$missed > 0} { puts "$missed listed misses (tests/misses.txt)" }

@@ -7,8 +7,11 @@ known-answer case for scripts/post_harvest.tcl (no kit devices; not the IP)
 * 20 %, whose complement would read 80 %; from D and T the DCM law 2L/(D^2 T) gives 5.000 kOhm with
 * L = 100 uH. Its off level sits 0.1 V under VRECT, so hs_off_margin_v = -0.100. LX2 dips to -0.5 V.
 * The ZCS's junction carries 30 uA beside its channel's 2.97 mA, in the same pulses: zcs_well_pct = 1.0.
-Ipz pzn pzp_s SIN(0 0.5m 10k)
-Cp pzp_s pzn 3.3n
+* As in the IP's harvest benches, the piezo starts at its crest with its capacitor at the steady-state
+* voltage, here that of 4.7 kOhm: 0.5 mA 4.7 kOhm / (1 + (w 4.7 kOhm 3.3 nF)^2) = 1.2052 V, so every
+* whole period from t = 0 is steady and the scripts' default window (15-115 us) reads the same figures.
+Ipz pzn pzp_s SIN(0 0.5m 10k 0 0 90)
+Cp pzp_s pzn 3.3n ic=1.2052
 Vipz pzp_s pzp 0
 Rload pzp pzn 4.7k
 Rgnd pzn 0 1
@@ -27,7 +30,7 @@ Vzi zi 0 0
 Izj 0 zj PULSE(0 -30u 200n 10n 10n 100n 1u)
 Vzj zj 0 0
 .control
-tran 1n 160u 0 1n
+tran 1n 160u 0 1n uic
 let zcs_ids = i(vzi)
 let zcs_isb = i(vzj)
 write harvest_known.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(ghs) v(vrect) v(gls1) v(lx2) zcs_ids zcs_isb

@@ -392,3 +392,25 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   node fix frees the tolerances.
 - Open: a run length within review R13 needs fewer transitions an edge and fewer devices (329 PSP devices now),
   or a model with limiting; review-R13 on pending.
+
+### Shorter benches: harvest started near its steady state (run length, review R22, R23)
+- Failed: storage held at its level from t = 0 as an initial condition (a source at vst, the 10 nF
+  set to vst, every inner node at 0 V) stalled ngspice at 2.5 ps with "timestep too small" at node
+  lx1 (exploratory run of the harvest circuit at tt, 2.0 V). Fix: the holding source switches on at
+  t = 0 with a 10 ns edge through its 1 Ohm; storage is at 99 % of its level by 50 ns.
+- Seen: ngspice's SIN holds its value at the end of its delay all through the delay, so with a
+  90 degree phase a piezo "started at its crest at tpz" drives its full 0.5 mA from t = 0 (a
+  1 mA, 10 kHz SIN with a 5 us delay and a 90 degree phase read 1.000 V across 1 kOhm at 2 us).
+- Failed (exploratory run at tt, 2.0 V, piezo current not yet started): once the converter switches
+  it drains the piezo capacitor like its Rin, 1.205 V to 0.765 V in the 8 us after EN rose at
+  1.06 us. EN rises at different times by corner and storage level (below), so a piezo started at
+  one fixed time after EN would begin with its capacitor 0-0.3 V off its steady state, 1.2-2.5 % of
+  input power 10 us later (parallel R-C model over 3.5-7 kOhm, window 15-115 us), against the 0.5 %
+  the shorter bench may differ by. Fix (benches/parts/piezo_crest.sp): until tpz = 5 us a source
+  holds the capacitor at its steady-state voltage through a 1 Ohm switch that opens at tpz; it
+  also takes the SIN's crest current before its delay. After tpz the bench piezo is the current
+  source beside 3.3 nF alone.
+- EN's rise after power-up with the 10 ns storage edge (exploratory runs of the harvest circuit,
+  piezo held; EN at half of storage; the first LS2 pulse follows within 20 ns): tt 1.09, 1.06,
+  1.46 us at 1.5, 2.0, 3.0 V; slow_cold 1.80, 1.51, 2.47 us; fast_hot 0.86, 0.89, 1.17 us. The
+  harvest benches start the piezo at 5 us and measure 15-115 us.
