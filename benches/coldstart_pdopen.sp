@@ -3,11 +3,11 @@ coldstart_pdopen: whole harvester on transistors (schematic), cold start with th
 * its pull-down alone must hold it low. scripts/post_start.tcl prints t_start_us, the time after which
 * PG stays high and the direct path stays cut to the end of the run, the high side having pulsed, and
 * vstor_at_pg_v.
-* The run ends once storage has risen 55 mV past its level at PG's rise (50 mV proves that the converter
-* charges it, design review R23; 5 mV more covers where PG is judged), else at 320 us: ngspice's
-* `stop` halts the transient when PG rises (storage past 1.2 V, so no power-up glitch counts), the
-* level is read there, and a second `stop` ends it. post_start.tcl fails the run, so no figure, when
-* PG never rises or storage ends less than 50 mV above its level at PG.
+* The run ends once storage has risen 55 mV past its level when PG and CUT rose (50 mV proves that the
+* converter charges it, design review R23; 5 mV more covers where PG is judged), else at 320 us:
+* ngspice's `stop` halts the transient when PG and CUT are high (storage past 1.2 V, so no power-up
+* glitch counts), the level is read there, and a second `stop` ends it. post_start.tcl fails the run,
+* so no figure, when PG never rises or storage ends less than 50 mV above that level.
 * Every node starts at 0 V; the piezo starts at once.
 .include cells/harvester.spice
 .param ipk=0.5m tpz=0
@@ -28,7 +28,7 @@ Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
 .control
 set num_threads=1
 save v(vstor) v(pg) v(xdut.xcore.cut) v(xdut.xcore.ghs) v(xdut.xcore.vrect)
-stop when v(pg) > 0.65 when v(vstor) > 1.2
+stop when v(pg) > 0.65 when v(xdut.xcore.cut) > 0.65 when v(vstor) > 1.2
 tran 5n 320u 0 20n uic
 * PG's rise: read storage and run on until it is 55 mV higher (or to 320 us)
 if time[length(time)-1] < 319.9e-6

@@ -4,11 +4,12 @@ restart: whole harvester on transistors (schematic), restart after storage ran d
 * at 90 us and the piezo starts at 100 us. The macro must start again from there as from a cold
 * start: scripts/post_start.tcl prints t_start_us counted from 100 us; the deck prints vstor_min_v
 * and pg_at_min_v (PG at 99 us, with storage at its lowest: the storage-low detector clears it).
-* The run ends once storage has risen 55 mV past its level at PG's rise after 100 us (50 mV proves
-* that the converter charges it, design review R23; 5 mV more covers where PG is judged), else at
-* 420 us (the cold start's 320 us from the piezo's start): ngspice's `stop` halts the transient when
-* PG rises after 100 us with storage past 1.2 V, the level is read there, and a second `stop` ends it.
-* post_start.tcl fails the run when PG never rises again or storage ends less than 50 mV above it.
+* The run ends once storage has risen 55 mV past its level when PG and CUT rose after 100 us (50 mV
+* proves that the converter charges it, design review R23; 5 mV more covers where PG is judged),
+* else at 420 us (the cold start's 320 us from the piezo's start): ngspice's `stop` halts the
+* transient when PG and CUT are high after 100 us with storage past 1.2 V, the level is read there,
+* and a second `stop` ends it. post_start.tcl fails the run when PG never rises again or storage
+* ends less than 50 mV above that level.
 .include cells/harvester.spice
 .param ipk=0.5m tpz=100u
 .include benches/parts/piezo.sp
@@ -31,7 +32,7 @@ Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
 .control
 set num_threads=1
 save v(vstor) v(pg) v(xdut.xcore.cut) v(xdut.xcore.ghs) v(xdut.xcore.vrect)
-stop when v(pg) > 0.65 when v(vstor) > 1.2 when time > 100u
+stop when v(pg) > 0.65 when v(xdut.xcore.cut) > 0.65 when v(vstor) > 1.2 when time > 100u
 tran 5n 420u 0 20n uic
 * PG's rise: read storage and run on until it is 55 mV higher (or to 420 us)
 if time[length(time)-1] < 419.9e-6

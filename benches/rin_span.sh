@@ -57,7 +57,7 @@ for lvl in $levels; do
 .control
 set num_threads=1
 save v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(xdut.xcore.ghs) v(xdut.xcore.vrect) v(xdut.xcore.gls1)
-tran 2n 115u 0 10n uic
+tran 2n 117u 0 10n uic
 let ghs = v(xdut.xcore.ghs)
 let vrect = v(xdut.xcore.vrect)
 let gls1 = v(xdut.xcore.gls1)

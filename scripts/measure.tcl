@@ -12,6 +12,8 @@
 #   measure::extreme which t y t0 t1     the least ("min") or greatest ("max") y inside t0..t1
 #   measure::points t t0 t1              how many time points lie inside t0..t1
 #   measure::decimal x                   x read as a decimal number ("010" is ten, never octal eight)
+#   measure::cycle_integral t y marks t0 t1   integral of y over t0..t1 with the switching cycles cut
+#                                        by the window's ends counted at their cycle mean
 #
 # A window outside the data, a waveform with no cycle, a load that takes no power, or an empty or
 # non-numeric list is an error, never a zero. A window may pass the data's ends by up to half the
@@ -83,6 +85,58 @@ proc measure::integral {t y t0 t1} {
         set sum [expr {$sum + 0.5 * ($ya + $yb) * ($b - $a)}]
     }
     return $sum
+}
+
+# Integral of a pulsed waveform y over t0..t1, where marks are the times at which switching cycles
+# begin (one a cycle, rising). A cycle that a window's end cuts is counted by its share of the cycle's
+# time at its own mean, not by whatever part of its pulse falls inside: at a high-power phase of the
+# piezo one converter pulse is some 3 % of a period's energy, so a plain integral moves by up to half
+# of that with the switching phase at the window's ends. An end with no whole cycle round it in the
+# data (a run that ends at the window's end) is integrated as it is, and a note says so on stderr.
+proc measure::cycle_integral {t y marks t0 t1} {
+    lassign [measure::check_window $t $t0 $t1] t0 t1
+    # the start: a cycle before <= t0 < after, whole inside the data
+    set a $t0
+    set head 0.0
+    lassign [measure::round_marks $marks $t0 0] before after
+    if {$before ne "" && $after ne "" && $after <= $t1} {
+        set head [expr {[measure::integral $t $y $before $after] * ($after - $t0) / ($after - $before)}]
+        set a $after
+    } else {
+        measure::note "no whole switching cycle round the window's start, [expr {$t0 * 1e6}] us: integrated as simulated"
+    }
+    # the end: a cycle before < t1 <= after
+    set b $t1
+    set tail 0.0
+    lassign [measure::round_marks $marks $t1 1] before after
+    if {$before ne "" && $after ne "" && $before >= $a} {
+        set tail [expr {[measure::integral $t $y $before $after] * ($t1 - $before) / ($after - $before)}]
+        set b $before
+    } else {
+        measure::note "no whole switching cycle round the window's end, [expr {$t1 * 1e6}] us: integrated as simulated"
+    }
+    set mid [expr {$b > $a ? [measure::integral $t $y $a $b] : 0.0}]
+    return [expr {$head + $mid + $tail}]
+}
+
+# A note on stderr, once for each text.
+proc measure::note {text} {
+    variable noted
+    if {![info exists noted($text)]} {
+        set noted($text) 1
+        puts stderr "note: $text"
+    }
+}
+
+# The marks on either side of x: the last at or before x and the first after it (for an end, open
+# below: the last before x and the first at or after it). "" where there is none.
+proc measure::round_marks {marks x end} {
+    set before ""
+    set after ""
+    foreach m $marks {
+        if {$end ? $m < $x : $m <= $x} { set before $m } elseif {$after eq ""} { set after $m }
+    }
+    return [list $before $after]
 }
 
 proc measure::product {a b} {

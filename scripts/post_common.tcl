@@ -19,18 +19,25 @@ proc post::say {name value {fmt %.4f}} {
     puts "$name = [format $fmt $value]"
 }
 
-# Rin, power into storage and power out of the transducer over t0..t1 (whole piezo periods).
+# Rin, power into storage and power out of the transducer over t0..t1 (whole piezo periods). The
+# converter's cycles that the window's ends cut count at their cycle mean (measure::cycle_integral):
+# cycles begin where LS1's gate (gls1, on storage, full swing in every cycle) rises through half of
+# storage.
 proc post::harvest {raw t0 t1} {
     set t [rawfile::vec $raw time]
     set v [measure::difference [rawfile::vec $raw v(pzp)] [rawfile::vec $raw v(pzn)]]
     set i [rawfile::vec $raw i(vipz)]
     set vs [rawfile::vec $raw v(vstor)]
     set is [rawfile::vec $raw i(vist)]
-    set rin [measure::rin $t $v $i $t0 $t1]
-    set pin [measure::mean $t [measure::product $v $i] $t0 $t1]
+    set g [measure::difference [rawfile::vec $raw v(gls1)] [lmap x $vs {expr {0.5 * $x}}]]
+    set marks [measure::crossings $t $g 0.0 rise [lindex $t 0] [lindex $t end]]
+    set span [expr {$t1 - $t0}]
+    set vi [measure::cycle_integral $t [measure::product $v $i] $marks $t0 $t1]
+    set v2 [measure::cycle_integral $t [measure::product $v $v] $marks $t0 $t1]
+    if {!($vi > 0)} { error "measure: the load takes no power in $t0..$t1 s (integral of v i = $vi)" }
     # i(vist) flows from storage into the macro: the power delivered is its negative.
-    set pnet [expr {-[measure::mean $t [measure::product $vs $is] $t0 $t1]}]
-    return [dict create rin $rin pin $pin pnet $pnet]
+    set pnet [expr {-[measure::cycle_integral $t [measure::product $vs $is] $marks $t0 $t1] / $span}]
+    return [dict create rin [expr {$v2 / $vi}] pin [expr {$vi / $span}] pnet $pnet]
 }
 
 proc post::run {name body} {

@@ -6,8 +6,9 @@
 # from the run folder, each with the vectors of a harvest run (see post_harvest.tcl), over the window
 # T0..T1 (default 15 us .. 115 us, as post_harvest.tcl's). Prints
 # rin_kohm_LEVEL and p_net_uw_LEVEL for each, then shift_pct = 100 (max - min) / min of the Rin.
-# Where a raw file also holds ghs, vrect and gls1 (as "gls1" or "v(gls1)": a `let` of a voltage is
-# written either way), it prints hs_off_margin_v_LEVEL: the least
+# Each raw file holds gls1 (as "gls1" or "v(gls1)": a `let` of a voltage is written either way),
+# whose rises mark the converter's cycles (post::harvest). Where one also holds ghs and vrect, it
+# prints hs_off_margin_v_LEVEL: the least
 # (GHS - VRECT) while LS1 is on (design review R5), over the same window.
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
@@ -30,7 +31,7 @@ proc main {argv} {
         set h [post::harvest $raw $t0 $t1]
         post::say rin_kohm_$lvl [expr {[dict get $h rin] / 1e3}]
         post::say p_net_uw_$lvl [expr {[dict get $h pnet] * 1e6}] %.3f
-        if {![catch {rawfile::vec $raw gls1}]} {
+        if {![catch {rawfile::vec $raw ghs}]} {
             post::say hs_off_margin_v_$lvl [post::hs_margin $raw $t0 $t1]
         }
         lappend rins [dict get $h rin]

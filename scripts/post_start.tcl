@@ -4,13 +4,15 @@
 #
 # t_start_us is the time (from T_FROM, default 0) after which PG stays high and the direct path stays
 # cut (CUT high) to the end of the run, provided the high side has pulsed after it (its gate at least
-# 0.5 V under VRECT) and storage ends at least RISE (default 0.05 V) above its level at that last PG
-# rise: the converter, not the direct path, must have charged it (design review R23: 20 us after PG a
-# converter that delivers nothing lets storage fall only 16 mV, so PG alone proves nothing). The run
-# fails when any of these is missing, so a start that never comes is no figure. Also prints
-# vstor_at_pg_v (storage when that last PG rise came), vstor_end_v and vstor_rise_v (end less at PG).
+# 0.5 V under VRECT) and storage ends at least RISE (default 0.05 V) above its level at that time,
+# when PG and CUT are both high: the converter, not the direct path, must have charged it (design
+# review R23: 20 us after PG a converter that delivers nothing lets storage fall only 16 mV, so PG
+# alone proves nothing). The run fails when any of these is missing, so a start that never comes is
+# no figure. Also prints vstor_at_pg_v (storage when that last PG rise came), vstor_end_v and
+# vstor_rise_v (the end less the level when PG and CUT were both high).
 # Vectors: v(pg) v(cut) v(ghs) v(vrect) v(vstor), with PG and CUT judged at half of storage.
-# The benches end the run once storage is RISE above its level at PG's first rise (ngspice `stop`).
+# The benches end the run once storage is 5 mV more than RISE above its level when PG and CUT first
+# rose together (ngspice `stop`).
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
@@ -36,9 +38,10 @@ proc main {argv} {
     foreach x $t g $gs { if {$x > $ts && $g < -0.5} { set pulsed 1; break } }
     if {!$pulsed} { error "the high side never pulsed after PG and CUT settled at [expr {$ts * 1e6}] us" }
     set vpg [measure::at $t $vs $tpg]
-    set rise [expr {[lindex $vs end] - $vpg}]
+    set vts [measure::at $t $vs $ts]
+    set rise [expr {[lindex $vs end] - $vts}]
     if {$rise < $need} {
-        error "storage ends [format %.1f [expr {$rise * 1e3}]] mV above its level at PG ([format %.4f $vpg] V), [format %.0f [expr {$need * 1e3}]] mV needed: the converter has not been seen to charge it"
+        error "storage ends [format %.1f [expr {$rise * 1e3}]] mV above its level when PG and CUT rose ([format %.4f $vts] V), [format %.0f [expr {$need * 1e3}]] mV needed: the converter has not been seen to charge it"
     }
     post::say t_start_us [expr {($ts - $tfrom) * 1e6}] %.2f
     post::say vstor_at_pg_v $vpg %.4f

@@ -3,9 +3,9 @@
 #   tclsh tests/test_measure.tcl
 #
 # Known answers come from tests/cases/*.sp, ngspice decks with no kit devices that this file runs into
-# build/tests/, and from tests/cases/r19_known.tcl, which writes raw files with exact times there
+# build/tests/, and from tests/cases/exact_known.tcl, which writes raw files with exact times there
 # (design review R19: a run ending a few ulps short of the window, LX2 outside the window,
-# octal-looking numbers). Each test is named; a test listed in tests/misses.txt (one name a line,
+# octal-looking numbers; and converter pulses cut by the window's ends). Each test is named; a test listed in tests/misses.txt (one name a line,
 # with its reason) is still run and printed, and a miss there does not fail the run. The last line
 # is "N passed, N failed" (listed misses counted apart).
 
@@ -100,8 +100,8 @@ foreach case {harvest_known span_known start_known wake_known ctrl_known} {
     set code [catch {exec sh -c "cd '$work' && ngspice -b '$deck'" 2>@1} out]
     result generate_$case [expr {$code == 0}] "ngspice: $out"
 }
-set code [catch {exec tclsh [file join $root tests cases r19_known.tcl] $work 2>@1} out]
-result generate_r19_known [expr {$code == 0}] "r19_known.tcl: $out"
+set code [catch {exec tclsh [file join $root tests cases exact_known.tcl] $work 2>@1} out]
+result generate_exact_known [expr {$code == 0}] "exact_known.tcl: $out"
 if {![file exists $raw]} {
     puts "$passed passed, [incr failed] failed"
     exit 1
@@ -226,12 +226,13 @@ lassign [run_script post_start.tcl [file join $work start_known.raw] 100e-6] cod
 expect_figures start_from $out {t_start_us 60.0 0.002}
 lassign [run_script post_start.tcl [file join $work start_never.raw]] code out
 result start_never_pulsed_fails [expr {$code != 0 && [string first "never pulsed" $out] >= 0}] $out
-# Design review R23: storage must end 50 mV above its level at PG. 30 mV is no start; 60 mV is.
+# Design review R23: storage must end 50 mV above its level when PG and CUT are high. 30 mV is no
+# start; 60 mV is.
 lassign [run_script post_start.tcl [file join $work start_flat.raw]] code out
 result start_flat_storage_fails [expr {$code != 0 && [string first "mV needed" $out] >= 0}] $out
 lassign [run_script post_start.tcl [file join $work start_rise60.raw]] code out
 result start_rise60_runs [expr {$code == 0}] $out
-expect_figures start_rise60 $out {t_start_us 160.0 0.001 vstor_rise_v 0.060 0.01}
+expect_figures start_rise60 $out {t_start_us 160.0 0.001 vstor_at_pg_v 1.5 0.002 vstor_rise_v 0.060 0.01}
 
 lassign [run_script post_wake.tcl [file join $work wake_known.raw]] code out
 result wake_runs [expr {$code == 0}] $out
@@ -278,6 +279,22 @@ near_of r19_octal_08_max { measure::worst max {08 7} } 8.0 1e-12
 near_of r19_octal_span { measure::span_pct {010 8.0} } 25.0 1e-9
 fails_with r19_hex_refused "not a number" { measure::worst max {0x10 9} }
 fails_with r19_empty_refused "not a number" { measure::decimal "" }
+
+# ---- converter pulses cut by the window's ends --------------------------------------------------------
+# A 1.005 us cycle that the window 15..115 us cuts at both ends: counted at their cycle means, the
+# figures are the cycles' own (Rin 4.700 kOhm, p_in 307.45 uW, p_net 153.72 uW); a plain integral of
+# the same data is 0.65 % off, so the case tells the two apart.
+lassign [run_post [file join $work edges.raw]] code out
+result edges_runs [expr {$code == 0}] $out
+expect_figures edges $out {rin_kohm 4.700 0.001 p_in_uw 307.45 0.001 p_net_uw 153.72 0.001 eff_pct 50.0 0.001}
+set rg [rawfile::read [file join $work edges.raw]]
+set tg [rawfile::vec $rg time]
+set pg [measure::product [rawfile::vec $rg v(pzp)] [rawfile::vec $rg i(vipz)]]
+near_of edges_plain_integral_is_off { expr {1e6 * [measure::mean $tg $pg 15e-6 115e-6]} } 309.45 0.001
+set marks [measure::crossings $tg [measure::difference [rawfile::vec $rg gls1] [lrepeat [llength $tg] 1.0]] 0.0 rise 0 117e-6]
+near_of edges_cycle_integral { expr {1e10 * [measure::cycle_integral $tg $pg $marks 15e-6 115e-6]} } 307.45 0.001
+# A window that ends on a cycle's mark counts that cycle whole, and nothing past it.
+near_of edges_window_on_marks { expr {[measure::cycle_integral $tg $pg $marks [lindex $marks 20] [lindex $marks 80]] / [measure::integral $tg $pg [lindex $marks 20] [lindex $marks 80]]} } 1.0 1e-12
 
 puts ""
 if {$missed > 0} { puts "$missed listed misses (tests/misses.txt)" }

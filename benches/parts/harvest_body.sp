@@ -1,7 +1,8 @@
 * Body of the harvest benches (harvest, harvest30_*): the whole harvester on transistors with the
 * bench piezo (started at its crest at tpz, parts/piezo_crest.sp) and inductor, storage held at vst,
-* DUTY at dhi; the deck that includes it sets .param vst, dhi, ipk, rpz and tpz. It runs 115 us, a
-* whole piezo period after 15 us (the window of scripts/post_harvest.tcl), and writes harvest.raw.
+* DUTY at dhi; the deck that includes it sets .param vst, dhi, ipk, rpz and tpz. It runs 117 us: a
+* whole piezo period after 15 us (the window of scripts/post_harvest.tcl), and a switching cycle past
+* its end, so that the cycle cut by the window's end can be counted whole. It writes harvest.raw.
 .include cells/harvester.spice
 .include benches/parts/piezo_crest.sp
 .include benches/parts/inductor.sp
@@ -29,7 +30,7 @@ set num_threads=1
 save v(pzp) v(pzn) i(vipz) v(vstor) i(vist) v(lx1) v(lx2) v(xdut.xcore.ghs) v(xdut.xcore.vrect) v(xdut.xcore.gls1) v(xdut.xcore.gls2)
 * the ZCS's channel current and its source-well junction current (design review R9)
 save @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[ids] @n.xdut.xcore.xps.xzcs.nsg13_hv_pmos[isb]
-tran 2n 115u 0 10n uic
+tran 2n 117u 0 10n uic
 let ghs = v(xdut.xcore.ghs)
 let vrect = v(xdut.xcore.vrect)
 let gls1 = v(xdut.xcore.gls1)

@@ -14,7 +14,8 @@ Rhold vhold vstor_n 1
 Vist vstor_n vstor 0
 Idel 0 vstor 50u
 * Gates as the IP's would be saved (through `let`, so written as v(ghs) and so on): HS's off level
-* 0.1 V under VRECT while LS1 is on, so hs_off_margin_v_LEVEL = -0.100 at every level.
+* 0.1 V under VRECT while LS1 is on, so hs_off_margin_v_LEVEL = -0.100 at every level. Only the
+* 1.5 V run holds ghs and vrect; every run holds gls1, whose rises mark the switching cycles.
 Vrect vrect 0 1.7
 Vghs ghs 0 PULSE(1.6 0 0 2n 2n 198n 1u)
 Vgls1 gls1n 0 PULSE(0 2 210n 2n 2n 776n 1u)
@@ -27,12 +28,14 @@ alterparam rl=5.0k
 alterparam vst=2.0
 reset
 tran 20n 160u 0 20n
-write k_2v0.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist)
+let gls1 = v(gls1n)
+write k_2v0.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) gls1
 destroy all
 alterparam rl=4.4k
 alterparam vst=3.0
 reset
 tran 20n 160u 0 20n
-write k_3v0.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist)
+let gls1 = v(gls1n)
+write k_3v0.raw v(pzp) v(pzn) i(vipz) v(vstor) i(vist) gls1
 .endc
 .end

@@ -1,6 +1,6 @@
-# r19_known.tcl - known-answer inputs for design review R19's script fixes (no kit devices; not the IP)
+# exact_known.tcl - known-answer raw files with exact times, for design review R19's script fixes and the cycle-weighted window ends (no kit devices; not the IP)
 #
-#   tclsh tests/cases/r19_known.tcl DIR
+#   tclsh tests/cases/exact_known.tcl DIR
 #
 # Writes raw files into DIR, as ngspice writes them (binary, or ASCII where said), with exact times
 # that no ngspice run can be made to give. The harvest files hold the vectors of a harvest run on a
@@ -21,6 +21,15 @@
 #                  lx2_min_v must read -0.500
 #   r19_octal.raw  ASCII: three points of a vector x written as 010, 9.5 and 08; read as decimals,
 #                  10, 9.5 and 8
+#
+#   edges.raw      0 .. 117 us, a converter's pulses whose 1.005 us cycle (201 points) is not a
+#                  divisor of the piezo's period, so the window 15..115 us cuts a cycle at each end:
+#                  the macro's input current flows only during points 0-39 of each cycle, i(vipz) =
+#                  v / 4.7 kOhm x 201/40, and half of that power reaches storage (2.0 V) 40 points
+#                  later, during points 40-79; gls1 rises at point 100. Cycle means: Rin 4.700 kOhm,
+#                  p_in 307.4 uW, p_net 153.7 uW. A plain integral over the window takes 100 input
+#                  pulses where 99.5 fit, at a phase of the piezo (sin^2 = 0.65 at 115 us) where a
+#                  pulse carries 1.3 % of a period's energy: p_in 0.5-0.7 % high.
 
 proc harvest_raw {path npts {tlast ""} {dips {}}} {
     set names {time v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1 gls2 v(lx2) zcs_ids zcs_isb}
@@ -55,9 +64,39 @@ proc ulps_below {x n} {
     return $y
 }
 
+# The pulsed case: input pulses at points 0-39 of each 201-point cycle, storage pulses 40 points later.
+proc edges_raw {path npts} {
+    set names {time v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1 gls2 v(lx2) zcs_ids zcs_isb}
+    set types {time voltage voltage current voltage current voltage voltage voltage voltage voltage current current}
+    set w [expr {2.0 * acos(-1.0) * 1e4}]
+    set g [expr {201.0 / 40.0 / 4700.0}]
+    set vals {}
+    for {set k 0} {$k < $npts} {incr k} {
+        set t [expr {$k * 5e-9}]
+        set m [expr {$k % 201}]
+        set v [expr {1.7 * sin($w * $t)}]
+        set vd [expr {1.7 * sin($w * ($t - 200e-9))}]
+        set iin [expr {$m < 40 ? $v * $g : 0.0}]
+        set ist [expr {$m >= 40 && $m < 80 ? -0.5 * $vd * $vd * $g / 2.0 : 0.0}]
+        set zon [expr {$m >= 40 && $m < 80}]
+        lappend vals $t $v 0.0 $iin 2.0 $ist \
+            [expr {$m < 40 ? 0.0 : 1.6}] 1.7 [expr {$m >= 100 && $m < 190 ? 2.0 : 0.0}] \
+            [expr {$m < 40 ? 2.0 : 0.0}] [expr {$m >= 120 && $m < 130 ? -0.5 : 0.0}] \
+            [expr {$zon ? -2.97e-3 : 0.0}] [expr {$zon ? -30e-6 : 0.0}]
+    }
+    set f [open $path wb]
+    puts -nonewline $f "Title: pulsed known case\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+    puts -nonewline $f "No. Variables: [llength $names]\nNo. Points: $npts\nVariables:\n"
+    foreach n $names ty $types i [lsearch -all $names *] { puts -nonewline $f "\t$i\t$n\t$ty\n" }
+    puts -nonewline $f "Binary:\n"
+    puts -nonewline $f [binary format q* $vals]
+    close $f
+}
+
 set dir [lindex $argv 0]
-if {$dir eq "" || ![file isdirectory $dir]} { puts stderr "usage: tclsh r19_known.tcl DIR"; exit 1 }
-puts "r19_known: writing the R19 cases into $dir"
+if {$dir eq "" || ![file isdirectory $dir]} { puts stderr "usage: tclsh exact_known.tcl DIR"; exit 1 }
+puts "exact_known: writing the exact cases into $dir"
+edges_raw [file join $dir edges.raw] 23401
 harvest_raw [file join $dir r19_end.raw] 23001 [ulps_below 115e-6 3]
 harvest_raw [file join $dir r19_short.raw] 23000
 harvest_raw [file join $dir r19_lx2.raw] 26001 "" {5e-6 120e-6}
