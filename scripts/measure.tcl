@@ -90,7 +90,7 @@ proc measure::integral {t y t0 t1} {
 # Integral of a pulsed waveform y over t0..t1, where marks are the times at which switching cycles
 # begin (one a cycle, rising). A cycle that a window's end cuts is counted by its share of the cycle's
 # time at its own mean, not by whatever part of its pulse falls inside: at a high-power phase of the
-# piezo one converter pulse is some 3 % of a period's energy, so a plain integral moves by up to half
+# piezo one converter pulse is about 2 % of a period's energy, so a plain integral moves by up to half
 # of that with the switching phase at the window's ends. An end with no whole cycle round it in the
 # data (a run that ends at the window's end) is integrated as it is, and a note says so on stderr.
 proc measure::cycle_integral {t y marks t0 t1} {

@@ -133,6 +133,22 @@ clock edges, at the small steps the solver needs at logic edges, each Newton ite
 the 329 PSP devices of cells/ (counted from the netlists); looser tolerances stall
 (docs/design-notes.md, whole circuit).
 
+Shorter benches (design review R22, R23; `signoff sim signoff/harvester.toml BENCH --corner tt`
+of 2026-12-23 on the committed cells, two to five heavy runs side by side): the harvest benches
+hold storage from t = 0, start the bench piezo at its crest at 5 us near its steady state and
+measure one period, 15-115 us, in a 117 us run; the event benches end shortly after their event.
+harvest 23.5 min (1,409 s) where the 150 us deck took 31.6 min (1,897 s) beside it: Rin 4.7283
+against 4.7326 kOhm (-0.09 %), p_net 173.13 against 172.92 uW (+0.12 %); a 215 us run of the same
+deck reads 4.7287-4.7289 kOhm and 173.7-173.8 uW over every later period. points_per_cycle 1,607.8
+(the raw file's time points over the high side's cycles, 15-115 us). coldstart 72-79 s (t_start_us
+91.93, as the 400 us deck; it ends two converter cycles after PG, storage 55.7 mV up);
+coldstart_pdopen 77 s (91.93); restart 379 s (36.99 us); wakeup 114 s (2.161 us, as before); ovp
+508 s (vstor_max_v 3.175 and vmax_zcs_rev_v 3.746 as before; the run now ends 5 us after OV at
+42 us, before the piezo floats up, so vmax_hs_v reads 2.160 V where the 300 us run read 2.639 V
+and vmax_vrect_v 1.925 V).
+rin_span runs its three levels as three ngspice processes (benches/rin_span.sh); only its plumbing
+was run (13 us a level), not the full window. docs/design-notes.md says what failed on the way.
+
 CI time: 67 min 44 s for `.ci/run` on a clean clone (2026-12-23; 65 passed, 0 failed; signoff's
 spec check 4,016 s, SIGNOFF OPEN), against the 30-minute aim. The whole sign-off (`make signoff`)
 adds rin_20's 24 mismatch samples at the harvest bench's time, rin_span and the long project rows:
@@ -142,7 +158,7 @@ been run whole).
 
 ## Commands
 
-    make harvest    # the main bench (harvest) at the typical corner, on transistors (about 50 min)
+    make harvest    # the main bench (harvest) at the typical corner, on transistors (24 min at tt beside other runs)
     make test       # the scripts' tests, then `signoff run signoff/harvester_ci.toml` (about 1.5 h)
 
 `make signoff` runs the whole sign-off, signoff/harvester.toml: CI's rows plus rin_20's 24 mismatch

@@ -399,17 +399,33 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   lx1 (exploratory run of the harvest circuit at tt, 2.0 V). Fix: the holding source switches on at
   t = 0 with a 10 ns edge through its 1 Ohm; storage is at 99 % of its level by 50 ns.
 - Seen: ngspice's SIN holds its value at the end of its delay all through the delay, so with a
-  90 degree phase a piezo "started at its crest at tpz" drives its full 0.5 mA from t = 0 (a
+  90 degree phase a piezo "started at its crest at tpz" drives its full current from t = 0 (a
   1 mA, 10 kHz SIN with a 5 us delay and a 90 degree phase read 1.000 V across 1 kOhm at 2 us).
 - Failed (exploratory run at tt, 2.0 V, piezo current not yet started): once the converter switches
   it drains the piezo capacitor like its Rin, 1.205 V to 0.765 V in the 8 us after EN rose at
   1.06 us. EN rises at different times by corner and storage level (below), so a piezo started at
   one fixed time after EN would begin with its capacitor 0-0.3 V off its steady state, 1.2-2.5 % of
-  input power 10 us later (parallel R-C model over 3.5-7 kOhm, window 15-115 us), against the 0.5 %
-  the shorter bench may differ by. Fix (benches/parts/piezo_crest.sp): until tpz = 5 us a source
-  holds the capacitor at its steady-state voltage through a 1 Ohm switch that opens at tpz; it
-  also takes the SIN's crest current before its delay. After tpz the bench piezo is the current
-  source beside 3.3 nF alone.
+  input power 10 us later (parallel R-C model over 3.5-7 kOhm, window 15-115 us). Fix: until
+  tpz = 5 us the capacitor is held at its steady-state voltage.
+- Then failed: a hold through a 1 Ohm switch that opened at tpz left the capacitor without the
+  converter's ripple (each cycle takes about 80 mV from it), so its mean started up to half the
+  ripple off as the switching phase at tpz fell: 30 mV low at tt (`signoff sim` of the harvest
+  bench, cycle means 100 us apart). Fix (benches/parts/piezo_crest.sp): a behavioural source pulls
+  the capacitor toward the steady-state waveform of 4.8 kOhm with 1 S until tpz and lets go with a
+  0.2 us time constant, so the ripple forms round the right mean (a model piezo into a sampled
+  4.7 kOhm load: input power within 0.1 % of the steady state at five switching phases, against
+  -0.30 %..+0.22 % for the switch).
+- Failed: the 115 us bench read Rin 4.6824 kOhm and p_net 174.62 uW at tt where the 150 us bench
+  reads 4.7326 kOhm and 172.92 uW (both `signoff sim ... --corner tt` of 2026-12-23), -1.1 % and
+  +1.0 %, although the piezo's cycle means agreed to 0.3 mV in the second period. Cause: the
+  window's ends cut converter pulses. A cycle is 1.005 us, so a 100 us window holds 99.5 of them;
+  at 15 us and 115 us the piezo is near its peak, where one pulse carries about 2 % of a period's
+  energy, and a plain integral takes in a whole pulse or none at each end. (The 150 us bench's ends,
+  50 and 150 us, fall where the piezo is at 1.2 V, so its figure carries the same error, smaller.)
+  Fix (measure::cycle_integral, used by post_harvest.tcl and post_span.tcl): the cycle that an end
+  cuts counts by its share of the cycle's time at its own mean, cycles marked by GLS1's rise; the
+  benches run 117 us, one cycle past the window. On the same two raw files: the 115 us bench
+  4.7276 kOhm over 13-113 us, the 150 us bench 4.7272 kOhm over 48-148 us.
 - EN's rise after power-up with the 10 ns storage edge (exploratory runs of the harvest circuit,
   piezo held; EN at half of storage; the first LS2 pulse follows within 20 ns): tt 1.09, 1.06,
   1.46 us at 1.5, 2.0, 3.0 V; slow_cold 1.80, 1.51, 2.47 us; fast_hot 0.86, 0.89, 1.17 us. The
