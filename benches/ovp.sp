@@ -2,9 +2,10 @@ ovp: whole harvester on transistors (schematic), unloaded storage from 2.9 V wit
 * Design review R1 and the switches' ratings: storage (10 nF, unloaded) starts at 2.9 V and the macro
 * powers up into it; the converter charges it until the over-voltage comparator stops switching.
 * Prints vstor_max_v (<= 3.3 V), and the largest voltage across each power device's terminals
-* (vmax_* in V) while storage climbs to the OV level: the kit rates sg13_hv at 3.3 V.
-* The run ends 5 us after OV rises (ngspice's `stop`: OV past 1.5 V with storage past 3.0 V), where
-* the running cycle has ended and storage no longer rises. The deck fails the run (an ngspice
+* (vmax_* in V) while storage climbs to the OV level and for 55 us after the stop, while the piezo
+* floats up to its 2.41 V peak (design review R16): the kit rates sg13_hv at 3.3 V.
+* The run ends 55 us after OV rises (ngspice's `stop`: OV past 1.5 V with storage past 3.0 V), more
+* than half a piezo period, in which nothing switches. The deck fails the run (an ngspice
 * error line) when OV never rises within 300 us, or when storage's highest point lies in the last
 * 2 us (still rising).
 .include cells/harvester.spice
@@ -30,7 +31,7 @@ save v(vstor) v(xdut.xcore.ov) v(lx1) v(lx2) v(pzp) v(pzn) v(xdut.xcore.vrect) v
 stop when v(xdut.xcore.ov) > 1.5 when v(vstor) > 3.0
 tran 5n 300u 0 10n uic
 if time[length(time)-1] < 299.9e-6
-  let tend = time[length(time)-1] + 5e-6
+  let tend = time[length(time)-1] + 55e-6
   delete all
   stop when time > $&tend
   resume

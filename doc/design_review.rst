@@ -35,8 +35,8 @@ against 19 Ohm. So Rin at 30 % would follow storage, as the case said.
 Answer: the high side's well is on VRECT (cells/pstage.spice); LX1 does not rise above VRECT in DCM.
 Its off level stays at or above VRECT (drv's final HS stage runs on VRECT). The benches
 harvest30_1v5, harvest30_2v0 and harvest30_3v0 run the 30 % mode at storage 1.5, 2.0 and 3.0 V, with
-rows harvest30_rin_1v5, _2v0, _3v0 (1.54-3.08 kOhm); CI runs them at tt (each is a 150 us
-whole-circuit run), and the other corners stand on signoff/pending.
+rows harvest30_rin_1v5, _2v0, _3v0 (1.54-3.08 kOhm); CI runs harvest30_2v0 at every corner, and
+`make sweeps` runs the 1.5 and 3.0 V levels at every corner (sweeps/sweeps.toml).
 
 3. LX2 overstresses the low-side charge switch at the top of the storage range
 ------------------------------------------------------------------------------
@@ -50,8 +50,11 @@ on the upper and 2.40 V on the lower device (rows stress_ls2u, stress_ls2l). The
 what the case did not name: after the ZCS stops, LX2 rings below VSS (to -0.43 to -0.61 V) and the
 ZCS's gate-source and the upper LS2's gate-drain then see 3.4-3.6 V at 3.0 V storage (rows stress_zcs,
 stress_ls2u_gd); the bench ovp at tt reads storage minus LX2 at 3.746 V up to the OV stop (row
-ovp_zcs_stress). That part is still open and stands on signoff/pending; a damping switch that turns
-on at the end of the discharge is the likely cure.
+ovp_zcs_stress). The cure is a damper across the inductor (a cascoded nmos switch and 0.2 kOhm of
+rppd) closed by an end-of-discharge detector in drv: bench drv_ontime now reads 3.17 V tt, 3.18 V
+slow_cold, 3.15 V fast_hot on the ZCS and the upper LS2 (signoff sim runs of the damper's design;
+docs/design-notes.md, pstage and drv). Cycles whose LX2 peaks below about 1 V still ring below
+-0.3 V (review-R21 on signoff/pending).
 
 4. The off-state pull-down does not hold an open PD pin low in the cold
 -----------------------------------------------------------------------

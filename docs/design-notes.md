@@ -478,9 +478,11 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
 - Failed: wake = 5.019 us at slow_cold (limit 5 us; `signoff sim ... wakeup --corner slow_cold`).
 - Seen (exploratory rerun of that deck with internal nodes saved): PD released at 20.0 us, RDY at
   21.54 us, EN at 21.90 us, first LS2 pulse 21.92-22.12 us: 202 ns against a steady 247 ns, under
-  the 90 % that the figure asks, so a later pulse counts. Cause of the short first pulse not yet
-  found.
-- Not fixed; on signoff/pending.
+  the 90 % that the figure asks, so a later pulse counts.
+- Fixed with the osc of fewer transitions (osc item 9): the first pulse is 222.9 ns against a steady
+  245.4 ns (91 %) and t_wake is 3.776 us at slow_cold (exploratory run of the wakeup deck with the
+  damper's cells and reltol=1e-4). The first pulse is still short; its cause was not traced, and
+  the margin to the 90 % the figure asks is small.
 
 ### Bench time-outs under load
 - Failed: with eight runs side by side on eight cores, harvest (150 us) took 48 minutes at
@@ -563,3 +565,33 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   piezo held; EN at half of storage; the first LS2 pulse follows within 20 ns): tt 1.09, 1.06,
   1.46 us at 1.5, 2.0, 3.0 V; slow_cold 1.80, 1.51, 2.47 us; fast_hot 0.86, 0.89, 1.17 us. The
   harvest benches start the piezo at 5 us and measure 15-115 us.
+
+### Where the time points of a switching cycle go (run length, review R22)
+- Measured on a 30 us probe of the harvest circuit (storage ramped to 2.0 V in 5 us, piezo at once;
+  exploratory runs, seven or eight side by side, accepted points in 20-30 us of the raw file): the
+  committed cells of 2026-12-23 took 1,658 points a 1 us cycle at tt (1,454 slow_cold, 1,865
+  fast_hot; 62,012 points in all at tt, 29 % of them rejected). At tt about 545 fell in the 50 ns
+  round CLK's fall and 744 round its rise, about 110 at the end of the discharge, and the rest of
+  the cycle (about 130) at 3.5 ns steps set by LX2's ring, which went on through the off-phase.
+  Round an edge every logic node's transition took 20-50 points at 10-30 ps steps, fast edges of
+  small gates as many as slow ones, so the points follow the number of transitions in series.
+- Fix 1, osc and drv with fewer transitions an edge (osc 16-17 to 7-8, drv 23 to 13, sections
+  above): 1,293 points a cycle at tt, 1,175 slow_cold (49,142 points in all at tt, 229 s against
+  340 s; drv 49 and osc 72 MOS devices instead of 71 and 85).
+- Fix 2, the damper (pstage and drv above): the ring's points between edges are gone, but the
+  detector's four transitions at the end of the discharge cost about as much: 1,343 a cycle at tt
+  (49,562 points; 311 MOS devices in the macro).
+- Fix 3, reltol=1e-4 in place of 5e-5 (chgtol=1e-15, gear): 1,079 a cycle at tt, 944 slow_cold,
+  1,258 fast_hot with the damper. It held, with no stall, through the 30 us harvest probe, 140 us of
+  the coldstart deck and the wakeup deck at tt, slow_cold and fast_hot, where the old cells had
+  stalled in coldstart at tt at 95.9 us with the same options. So the limit of 900 a cycle (row
+  harvest_points) is missed after these three attempts; what is left is about 500 points at each
+  clock edge, 20 transitions in series.
+- Tried and not kept: cshunt=5e-15 with reltol=1e-4 and chgtol=2e-15 (1,104 a cycle at tt on the
+  old cells) adds 5 fF to every node: the osc bench then read duty 20.38-20.42 % and 0.92 MHz (its
+  own cell, exploratory runs), a tolerance that the figures can't bear; without the limit on the
+  step it stalled in coldstart at the first oscillator edge at every corner (92.9 us fast_hot,
+  99.8 us slow_cold, 129.9 us tt), and with a 2 ns largest step it held but put a floor of 500
+  points a us under the whole run. Per-phase options (tight through start-up, loose after) could
+  not be made: an `option reltol=...` between `stop` and `resume` left the run's count unchanged
+  (62,017 points against 62,012).
