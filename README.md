@@ -115,7 +115,7 @@ the nominal harvest runs 23-28 min and rin_span 25-30 min a corner, since those 
 with rin_span's three processes a corner (up to fourteen ngspice processes on eight cores);
 harvest30_2v0 14-18 min; coldstart 1.2-1.8 min; coldstart_pdopen 1.2 min; restart 4.3 min; ovp
 6.4 min; wakeup 1.9-2.3 min; ctrl 7.5 min; osc 3.5-3.8 min; drv_ontime 2.1-2.8 min; the other
-benches under 1.5 min. No harvest run was timed alone on one thread. A long run is far from the
+benches under 1.5 min. With the machine otherwise idle, the three corners of harvest side by side (`make harvest`'s deck, `signoff sim ... harvest --samples 0`, 2026-12-24) took 12.6 min slow_cold, 14.4 min tt and 17.1 min fast_hot, over the 12 min that the architecture budgets for a harvest run alone. A long run is far from the
 3 minutes of review R13 (review-R13 on signoff/pending).
 
 CI time: 89 min 29 s for `.ci/run` on a clean clone of b44678b (2026-12-24; 106 passed, 0 failed;
