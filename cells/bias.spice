@@ -1,40 +1,5 @@
 * bias: self-biased reference of the harvester control, on storage (VSTOR) alone.
-*
-* What it does
-*   - Beta multiplier in weak inversion (M1, M2, rppd R): I2 = n Vt ln(2K) / R with K = 4 (M2/M1 size)
-*     and a 2:1 PMOS mirror (M3 = 2 units into M1, M4 = 1 unit diode), so ln(2K) = ln 8. I2 = 100 nA
-*     at tt (PTAT), I1 = 200 nA (the branch that ref_start reads).
-*   - IBO, IBP: one PMOS unit each (copy of M4), 100 nA at tt out of VSTOR into a diode-connected
-*     NMOS of the receiving block; no cascodes (at VSTOR = 1.15 V a cascode leaves no headroom).
-*   - VREF (about 0.81 V, flat in temperature, review R2): fractional bandgap without an amplifier.
-*     A PTAT current Ip = 2 I2 is injected at VREF; Rb ties VREF to VSS, Ra ties VREF to the emitter
-*     of a vertical PNP (pnpMPA, base and collector on VSS), so
-*         VREF = (Rb Vbe + Ra Rb Ip) / (Ra + Rb),
-*     Ra Ip cancels the falling slope of Vbe, Rb / (Ra + Rb) scales the sum to 0.81 V so that the
-*     comparators of pgood (NMOS pairs) still work at VSTOR = 1.15 V. The emitter is fed through Ra
-*     (VREF > Vbe at every temperature) and by a quarter unit of its own. At the end of bench
-*     ref_start: 0.810 V slow_cold, 0.818 V tt, 0.828 V fast_hot; at VSTOR = 2.0 V it moves by less
-*     than 0.2 % over -40..85 C at each of tt, ss, ff (0.812-0.823 V in all), and by about 1 %/V with VSTOR.
-*     The pnpMPA is the macro's one active device that is not sg13_hv: a Vbe spreads about +-3 mV
-*     over process, where a Vth-based falling term of an sg13_hv NMOS spreads about +-0.11 V, more
-*     than the PG window (+-4.4 %) allows. Its collector is the substrate (VSS).
-*   - Start-up: while the loop is not running (node C low), a clamp-mirrored, rppd-limited kick pulls
-*     PB down; the kick stops when the loop runs, and draws nothing afterwards. VREF is held at VSS
-*     during the kick (it overshot to 1.8 V without), then boosted by 4 more units until VREF is up;
-*     it comes up 4-9 % high and settles within a few us (high errs safe in pgood).
-*   - RDY: a current comparison, not a timer. (a) Loop running: a PMOS copy (I2/4) against a
-*     replica of M1 with its own degeneration Rr; at low current the replica wins, once I2 passes
-*     about half its final value the copy wins (absolute, since Rr is a resistor). (b) VREF up: a
-*     PMOS copy (I2/8) against an NMOS gated by VREF. RDY = (a) and (b). RDY is low in power-down.
-*   - PD pin: off-state leaker (needs no bias) plus a weak keeper gated by the inverted pin, two
-*     inverters to PDH (active high, full swing). PDH high cuts every branch: PB to VSTOR, NB to VSS,
-*     kick disabled, VREF to VSS, RDY low.
-*
-* Ports: VSTOR VSS PD (raw pin, in) PDH (PD buffered, out) IBO IBP (bias currents, out)
-*        VREF (reference, out, high impedance: gates only) RDY (out, full swing)
-* Budget: <= 1 uA at tt, 2.0 V, with the two 100 nA outputs (0.77 uA at tt by bench ref_start);
-*         start-up on a 100 us storage ramp and <= 2 us from PD release; power-down leakage only.
-* Resistors are rppd w=0.5u (about 26 kOhm per 100 squares); values below are at tt.
+
 .subckt bias VSTOR VSS PD PDH IBO IBP VREF RDY
 * ---- PD pin: pull-down that needs no bias, keeper, buffer ----
 XMlk PD VSS VSS VSS sg13_hv_nmos w=50u l=0.45u ng=5   ; off-state leaker: about 1 nA at 3.0 V fast_hot, pulls an unpowered open pin low

@@ -1,21 +1,4 @@
 * dpath: direct charging path VRECT -> VSTOR for cold start, cut once the converter runs
-*
-* Ports: VRECT  rectified piezo voltage (0 to 2.41 V)
-*        VSTOR  storage (0 V at cold start, 1.15 to 3.3 V in use)
-*        VHI    max(VRECT, VSTOR), made in drv: wells and the cut level
-*        CUT    from pgood, VSS..VSTOR; high = path cut (CUT = PG or PD)
-*        VSS    ground
-*
-* Path: a pmos cut switch from VRECT, then a diode-connected pmos (gate and drain on VSTOR)
-* that blocks reverse flow; both wells on VHI. The switch sits on the VRECT side so that its
-* gate drive is the whole of VRECT (not VRECT less a diode drop) during cold start.
-* The cut switch's gate CG is the output of a level shifter supplied by VHI, so that "cut"
-* means CG = max(VRECT, VSTOR) even when VRECT is above storage (2.41 V when the converter
-* stops). With storage near 0 V the storage-domain input is unpowered; a detector on VHI then
-* holds CG low, so the path conducts with no supply at all (power-up state "not cut").
-*
-* Budget: drop <= 0.8 V at slow_cold at 50-200 uA (review R8); cut leakage <= 10 nA at
-* storage 3.0 V, fast_hot; no static current from storage in either state (leakage only).
 
 .subckt dpath VRECT VSTOR VHI CUT VSS
 

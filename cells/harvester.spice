@@ -1,17 +1,4 @@
 * unaided-press: the harvester macro, top level (not a leaf: it joins the blocks of cells/).
-*
-* A gate cross-coupled rectifier (rect) feeds a three-switch buck-boost (pstage, driven by drv) run in
-* DCM by a 1 MHz relaxation oscillator (osc), so the transducer sees Rin = 2L/(D^2 Tsw) whatever
-* storage does. bias gives currents and a flat VREF; pgood cuts the direct charging path (dpath) and
-* starts the oscillator once storage is up. The inductor (100 uH, Q = 20 at 1 MHz) and the storage
-* capacitor are off-chip. Block ports and contracts: docs/interfaces.md.
-*
-* Macro ports: PZP PZN (transducer), LX1 LX2 (inductor), VSTOR (storage, the only supply), VSS,
-* PD (in, active high), DUTY (in, 0 = 20 %, 1 = 30 %), PG (out, power good).
-*
-* harvester_core gives each block's storage pin a port of its own, so that a bench can book each
-* block's share of the control current (design review R10); harvester ties them together. The
-* connectivity exists once, here.
 
 .include rect.spice
 .include pstage.spice

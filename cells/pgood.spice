@@ -1,35 +1,5 @@
 * pgood: power-good and over-voltage comparators of the harvester control, on storage (VSTOR) alone.
-*
-* What it does
-*   - One rppd divider on VSTOR (10.3 MOhm, 400 segments of 25.7 kOhm, cut at the top in PD) with
-*     two taps compared against VREF (0.81 V from bias) by two NMOS-input comparators biased from IBP.
-*     PG hysteresis: a PMOS shorts the top 40 segments while PG is high (fall/rise = 0.9 by ratio).
-*     OV hysteresis: an NMOS shorts 2 segments while OV is high. Thresholds on 10 mV/us ramps
-*     (bench pgood), tt / slow_cold / fast_hot: PG rise 1.36 / 1.35 / 1.37 V, fall 1.19 / 1.19 / 1.20 V;
-*     OV stop 3.16 / 3.14 / 3.17 V, resume 3.09 / 3.08 / 3.11 V (windows: 1.30-1.42, >= 1.15,
-*     3.05-3.30, >= 3.0). cmim from the divider top to each tap cancels the divider's own RC
-*     (about 2 us of lag otherwise), so the thresholds hardly depend on the ramp rate, and the taps
-*     come back with VSTOR at once on PD release.
-*   - PG and OV are SR latches on VSTOR. They follow the comparators only while ARM is high:
-*     ARM = RDY delayed by an IBP-starved discharge (0.2-0.4 us), so that the comparators, biased
-*     from the same start, have settled. So PG is held low from storage power-up until RDY has risen
-*     (review R3), and PG's state is kept through PD (the comparators and divider are off there).
-*     After PD release VREF comes up 4-9 % high and settles in a few us; a high VREF only delays a
-*     PG rise or an OV trip, so the early decisions err on the safe side (no false PG, no false OV).
-*   - Storage-low detector, bias-free, active while PD is low and RDY is low: a PMOS diode, an NMOS
-*     diode and 1 MOhm in series, mirrored against a 2 MOhm pull-up. Below about Vtp + Vtn (clear
-*     level 1.09 V tt, 1.35 V slow_cold, 0.83 V fast_hot; BIAS starts at 0.83, 1.12 and 0.68 V on a
-*     ramp, so the level lies between BIAS's minimum supply and 1.5 V at each) it clears both latches. Case: PG high, PD high, storage leaks to 0.6 V (BIAS cannot run there):
-*     on PD release the detector clears PG, CUT falls and the direct path charges storage again.
-*     In PD it draws nothing (CUT is high through PDH anyway); in run (RDY high) it draws nothing.
-*   - EN = RDY and PG and not OV and not PDH (to osc and drv); CUT = PG or PDH (to dpath).
-*     Full swing on VSTOR. Small cmim on the output nodes make everything read low while VSTOR is
-*     too low for the logic to switch.
-*
-* Ports: VSTOR VSS IBP (100 nA in, into a diode here) VREF (in) RDY (in) PDH (in, active high)
-*        PG OV EN CUT (out, full swing)
-* Budget: <= 0.5 uA at tt, 2.0 V (0.34 uA by bench pgood: divider 0.19, comparators 0.15);
-*         divider and comparators off in PD.
+
 .subckt pgood_inv A Y VDD VSS
 XP Y A VDD VDD sg13_hv_pmos w=1u l=0.4u               ; minimum hv inverter, static logic
 XN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u            ; minimum hv inverter

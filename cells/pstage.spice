@@ -1,43 +1,4 @@
 * pstage: power stage of the three-switch buck-boost (DCM)
-*
-* Ports: VRECT  rectified piezo voltage, source of the high side (0 to 2.41 V)
-*        LX1    inductor node 1 (HS drain, LS1 drain)
-*        LX2    inductor node 2 (LS2 drain, ZCS source)
-*        VSTOR  storage, 1.5 to 3.0 V in use (ZCS drain, gate and well; LS2 cascode gate)
-*        GHS    HS gate, from drv; low = on, off level VRECT (drv's final HS stage sits on VRECT)
-*        GLS1   LS1 gate, from drv; high = on (VSS..VSTOR)
-*        GLS2   LS2 gate, from drv; high = on (VSS..VSTOR)
-*        GDM    damper gate, from drv; high = on (VSS..VSTOR): closed from the end of the discharge
-*               to the next CLK fall
-*        VSS    ground
-*
-* CLK low (on-phase, 200 ns): HS and LS2 charge the 100 uH inductor from VRECT to
-* Ipk = V D T / L (3.5 mA at a 1.74 V piezo peak). CLK high: LS1 holds LX1 at VSS and the
-* inductor empties through the ZCS into storage (about 0.13 us). LX2 would then ring (about 2 pF
-* on LX2 against the 100 uH, 80-105 ns a period) down to -0.4 to -0.6 V, LS2's drain junction,
-* which put 3.4-3.6 V on the ZCS's gate-source and the upper LS2's gate-drain at 3.0 V storage
-* (review R15). The damper across L (switch and rppd, LX2 to LX1; LX1 sits at VSS through LS1)
-* is closed by drv's end-of-discharge detector on LX2's first fall and opened at CLK fall, so LX2
-* settles near VSS instead (design notes, pstage 4).
-*
-* Measured at tt, 20 %, storage held at 2.0 V, VRECT held at levels from 0.5 to 1.74 V and the
-* losses averaged over a 1.74 V sine (drv driving, CLK 1 MHz): HS 5.8 uW, LS1 4.9 uW (with
-* its dead-time junction conduction), LS2 6.3 uW: 17.0 uW of the 20; ZCS 56 uW of the 70;
-* inductor 18.6 uW.
-*
-* Budget at tt (20 %, storage 2.0 V): switch conduction 20 uW, ZCS drop 70 uW, LX2 ring 20 uW;
-* LS1 and LS2 <= 20 Ohm at 1.5 V gate drive; gate charge drawn from storage <= 3 pC a cycle.
-* Sizing data (10 um devices, Vds 0.1 V): nmos l=0.45u 3260 Ohm.um at Vgs 1.5 V (tt 27 C),
-* 2150 Ohm.um at 2.0 V; pmos l=0.4u 27600 Ohm.um at Vgs 1.0 V (tt), 41700 Ohm.um at 1.0 V
-* (ss -40 C), 8900 Ohm.um at 1.7 V (tt). Gate charge at a 2.0 V swing: nmos 3.65 fC/um,
-* pmos 3.2 fC/um.
-*
-* Conduction against gate loss (tt, 20 %, averaged over the piezo sine, I^2 R over a ramp):
-* HS loses about 6700 uW.um / W in conduction and 2.1 nW/um in gate charge drawn from VRECT
-* (not from storage), so its optimum is wide (about 1800 um); 1200 um keeps it at 35 Ohm at
-* VRECT = 1.0 V slow_cold (+3.5 % on Rin at 30 % duty) and 7.4 Ohm at 1.74 V tt. LS1 and
-* LS2's switched half sit at their 20 Ohm bound (their optimum against storage-side gate
-* charge is 235 um and 410 um).
 
 .subckt pstage VRECT LX1 LX2 VSTOR GHS GLS1 GLS2 GDM VSS
 

@@ -31,6 +31,17 @@
 #                  pulses where 99.5 fit, at a phase of the piezo (sin^2 = 0.65 at 115 us) where a
 #                  pulse carries 1.3 % of a period's energy: p_in 0.5-0.7 % high.
 
+# Write a binary ngspice raw file of the vectors given, point by point in vals.
+proc write_raw {path title names types npts vals} {
+    set f [open $path wb]
+    puts -nonewline $f "Title: $title\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+    puts -nonewline $f "No. Variables: [llength $names]\nNo. Points: $npts\nVariables:\n"
+    foreach n $names ty $types i [lsearch -all $names *] { puts -nonewline $f "\t$i\t$n\t$ty\n" }
+    puts -nonewline $f "Binary:\n"
+    puts -nonewline $f [binary format q* $vals]
+    close $f
+}
+
 proc harvest_raw {path npts {tlast ""} {dips {}}} {
     set names {time v(pzp) v(pzn) i(vipz) v(vstor) i(vist) ghs vrect gls1 gls2 v(lx2) zcs_ids zcs_isb}
     set types {time voltage voltage current voltage current voltage voltage voltage voltage voltage current current}
@@ -48,13 +59,7 @@ proc harvest_raw {path npts {tlast ""} {dips {}}} {
             [expr {$m < 40 ? 0.0 : 1.6}] 1.7 [expr {$m >= 42 && $m <= 196 ? 2.0 : 0.0}] \
             [expr {$m < 40 ? 2.0 : 0.0}] $lx2 [expr {$zon ? -2.97e-3 : 0.0}] [expr {$zon ? -30e-6 : 0.0}]
     }
-    set f [open $path wb]
-    puts -nonewline $f "Title: r19 known case\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
-    puts -nonewline $f "No. Variables: [llength $names]\nNo. Points: $npts\nVariables:\n"
-    foreach n $names ty $types i [lsearch -all $names *] { puts -nonewline $f "\t$i\t$n\t$ty\n" }
-    puts -nonewline $f "Binary:\n"
-    puts -nonewline $f [binary format q* $vals]
-    close $f
+    write_raw $path "r19 known case" $names $types $npts $vals
 }
 
 # x less n units in the last place (x > 0).
@@ -84,13 +89,7 @@ proc edges_raw {path npts} {
             [expr {$m < 40 ? 2.0 : 0.0}] [expr {$m >= 120 && $m < 130 ? -0.5 : 0.0}] \
             [expr {$zon ? -2.97e-3 : 0.0}] [expr {$zon ? -30e-6 : 0.0}]
     }
-    set f [open $path wb]
-    puts -nonewline $f "Title: pulsed known case\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
-    puts -nonewline $f "No. Variables: [llength $names]\nNo. Points: $npts\nVariables:\n"
-    foreach n $names ty $types i [lsearch -all $names *] { puts -nonewline $f "\t$i\t$n\t$ty\n" }
-    puts -nonewline $f "Binary:\n"
-    puts -nonewline $f [binary format q* $vals]
-    close $f
+    write_raw $path "pulsed known case" $names $types $npts $vals
 }
 
 set dir [lindex $argv 0]

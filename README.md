@@ -45,7 +45,7 @@ Rows of the specification (locked):
 | rin_span | <= 10 % over storage 1.5-3.0 V | 8.309 | 6.372 | 10.852 (miss) | rin_span | missed at fast_hot (pending) |
 | p_store | >= 90 uW (level: extracted) | 173.46 | 160.41 | 174.18 | harvest | met on the schematic; the extracted core is not built |
 | cold_start | <= 300 us | 91.93 | 96.25 | 88.78 | coldstart | met |
-| wake | <= 5 us | 2.162 | 3.762 | 1.136 | wakeup | met |
+| wake | <= 5 us | 2.162 | 3.762 | 1.136 | wakeup | met; at slow_cold the second gate pulse counts, the first being 78 % of the steady one (review-R18 on pending) |
 | pd_current | <= 100 nA at fast_hot | - | - | 24.53 | pdown | met |
 | ctrl_current | <= 12 uA at tt | 7.994 | - | - | ctrl | met |
 | model_match | <= 10 % at tt (level: model) | no value | - | - | model | the model is not built (pending) |

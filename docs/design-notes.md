@@ -479,10 +479,11 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
 - Seen (exploratory rerun of that deck with internal nodes saved): PD released at 20.0 us, RDY at
   21.54 us, EN at 21.90 us, first LS2 pulse 21.92-22.12 us: 202 ns against a steady 247 ns, under
   the 90 % that the figure asks, so a later pulse counts.
-- Fixed with the osc of fewer transitions (osc item 9): the first pulse is 222.9 ns against a steady
-  245.4 ns (91 %) and t_wake is 3.776 us at slow_cold (exploratory run of the wakeup deck with the
-  damper's cells and reltol=1e-4). The first pulse is still short; its cause was not traced, and
-  the margin to the 90 % the figure asks is small.
+- Row met, cause open: with the osc of fewer transitions, t_wake is 3.762 us at slow_cold (CI run of
+  b44678b, wakeup bench). Read from that run's raw file, the first LS2 pulse (21.92-22.11 us) is
+  192 ns, 78 % of the steady 245 ns, and still does not count; the second (23.55-23.77 us, 221 ns,
+  90 %) does, by a small margin, and the pulses come 1.4-1.6 us apart before the period settles to
+  1.2 us. So the first on-phase is not yet whole (review R18); its cause was not traced.
 
 ### Bench time-outs under load
 - Failed: with eight runs side by side on eight cores, harvest (150 us) took 48 minutes at
