@@ -74,11 +74,11 @@ The project's own rows (design review findings and block budgets; unlocked):
 | hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | -0.0626 | -0.2124 (miss) | -0.0394 | missed at slow_cold (pending) |
 | hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | -0.0383 | -0.0386 | -0.0377 | met |
 | harvest30_rin_2v0 | harvest30_2v0.rin_kohm | 1.54-3.08 kOhm | 2.818 | 3.077 | 3.029 | met (3 ohm inside at slow_cold) |
-| coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 91.93 | - | - | met |
-| restart | restart.t_start_us | <= 300 us | 37.0 | - | - | met |
-| ovp | ovp.vstor_max_v | <= 3.3 V | 3.169 | - | - | met |
+| coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 91.93 | - | - | met at tt, its only corner so far (event-corners on pending) |
+| restart | restart.t_start_us | <= 300 us | 37.0 | - | - | met at tt, its only corner so far (event-corners on pending) |
+| ovp | ovp.vstor_max_v | <= 3.3 V | 3.169 | - | - | met at tt, its only corner so far (event-corners on pending) |
 | ovp_zcs_stress | ovp.vmax_zcs_rev_v | <= 3.3 V | 3.380 (miss) | - | - | missed (pending) |
-| ovp_hs_stress | ovp.vmax_hs_v | <= 3.3 V | 2.543 | - | - | met |
+| ovp_hs_stress | ovp.vmax_hs_v | <= 3.3 V | 2.543 | - | - | met at tt, its only corner so far (event-corners on pending) |
 | osc_duty20_1v5, _2v0, _3v0 | osc.duty_pct_* | 19.6-20.4 % | 20.16, 20.12, 20.08 | 20.02, 20.00, 19.90 | 20.25, 20.21, 20.16 | met |
 | osc_duty30_1v5, _2v0, _3v0 | osc.duty_pct_*_d30 | 29.4-30.6 % | 30.22, 30.13, 30.12 | 30.08, 29.97, 29.94 | 30.32, 30.24, 30.22 | met |
 | osc_f20, osc_f30 | osc.f_mhz_2v0(_d30) | 0.8-1.25 MHz | 1.001, 1.012 | 0.826, 0.843 | 1.221, 1.233 | met |
