@@ -6,10 +6,13 @@ restart: whole harvester on transistors (schematic), restart after storage ran d
 * and pg_at_min_v (PG at 99 us, with storage at its lowest: the storage-low detector clears it).
 * The run ends once storage has risen 55 mV past its level when PG and CUT rose after 100 us (50 mV
 * proves that the converter charges it, design review R23; 5 mV more covers where PG is judged),
-* else at 420 us (the cold start's 320 us from the piezo's start): ngspice's `stop` halts the
-* transient when PG and CUT are high after 100 us with storage past 1.2 V, the level is read there,
-* and a second `stop` ends it. post_start.tcl fails the run when PG never rises again or storage
-* ends less than 50 mV above that level.
+* else at 420 us (the cold start's 320 us from the piezo's start). One transient, one `stop`: a
+* bench sample-and-hold (Bgo, Bsh, Bdd; behavioural, outside the macro, reading its nodes and
+* drawing nothing from them) holds storage's level from the instant PG and CUT are high after
+* 100 us with storage past 1.2 V, and dd is storage above that level. (Halting at PG with `stop`
+* and going on with `resume` failed at slow_cold: "timestep too small" 70 ns after the resume, at
+* the first gate pulse; the same deck run straight through to 165 us held.) post_start.tcl fails
+* the run when PG never rises again or storage ends less than 50 mV above that level.
 .include cells/harvester.spice
 .param ipk=0.5m tpz=100u
 .include benches/parts/piezo.sp
@@ -29,18 +32,21 @@ Cpg   pg    0     1p
 
 Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
 
+* Bench sample-and-hold: go latches to 1 V in about 1 ns once PG and CUT are past 0.65 V after 100 us
+* with storage past 1.2 V, and never falls; vh tracks storage (1 ns) until then and holds after.
+Bgo   0     go    I = 1m * u(v(pg) - 0.65) * u(v(xdut.xcore.cut) - 0.65) * u(v(vstor) - 1.2) * u(time - 100u) * u(1 - v(go))
+Cgo   go    0     1p
+Rgo   go    0     1T
+Bsh   0     vh    I = 1m * (v(vstor) - v(vh)) * u(0.5 - v(go))
+Csh   vh    0     1p
+Rsh   vh    0     1T
+Bdd   dd    0     V = (v(vstor) - v(vh)) * u(v(go) - 0.5)
+
 .control
 set num_threads=1
-save v(vstor) v(pg) v(xdut.xcore.cut) v(xdut.xcore.ghs) v(xdut.xcore.vrect)
-stop when v(pg) > 0.65 when v(xdut.xcore.cut) > 0.65 when v(vstor) > 1.2 when time > 100u
+save v(vstor) v(pg) v(xdut.xcore.cut) v(xdut.xcore.ghs) v(xdut.xcore.vrect) v(dd)
+stop when v(dd) > 0.055
 tran 5n 420u 0 20n uic
-* PG's rise: read storage and run on until it is 55 mV higher (or to 420 us)
-if time[length(time)-1] < 419.9e-6
-  let vstop = v(vstor)[length(time)-1] + 0.055
-  delete all
-  stop when v(vstor) > $&vstop
-  resume
-end
 meas tran vstor_min_v min v(vstor) from=30u to=100u
 let pgv = v(pg)
 meas tran pg_at_min_v find pgv at=99u

@@ -37,11 +37,11 @@ XNB Y B VSS VSS sg13_hv_nmos w=0.5u l=0.45u           ; parallel pull-down
 * comparator: OUT high when INP is above INN; 50 nA tail, 50 nA second stage (IBP diode is 4u/4u at 100 nA)
 .subckt pgood_cmp INP INN OUT NBP VDD VSS
 XMT T NBP VSS VSS sg13_hv_nmos w=2u l=4u              ; tail 50 nA
-XM1 D1 INP T VSS sg13_hv_nmos w=2u l=1u               ; input pair: weak inversion, small for speed (lag < 4 mV at 3 mV/us)
-XM2 D2 INN T VSS sg13_hv_nmos w=2u l=1u               ; input pair
-XM3 D1 D1 VDD VDD sg13_hv_pmos w=1u l=1u              ; mirror load
-XM4 D2 D1 VDD VDD sg13_hv_pmos w=1u l=1u              ; mirror load
-XM5 O2 D2 VDD VDD sg13_hv_pmos w=1u l=1u              ; second stage
+XM1 D1 INP T VSS sg13_hv_nmos w=4u l=2u               ; input pair: weak inversion; 8 um2 for matching (at 2 um2, with the loads at 1 um2, the OV stop spread 46 mV sigma: pgood_mm)
+XM2 D2 INN T VSS sg13_hv_nmos w=4u l=2u               ; input pair
+XM3 D1 D1 VDD VDD sg13_hv_pmos w=2u l=2u              ; mirror load, 4 um2 for matching
+XM4 D2 D1 VDD VDD sg13_hv_pmos w=2u l=2u              ; mirror load
+XM5 O2 D2 VDD VDD sg13_hv_pmos w=1u l=1u              ; second stage: small, so D2 (the slow node) carries little gate; its offset is divided by the first gain
 XM6 O2 NBP VSS VSS sg13_hv_nmos w=2u l=4u             ; second stage sink 50 nA
 XI O2 OUT VDD VSS pgood_inv                           ; restores the sense: OUT high = INP above INN
 .ends pgood_cmp
@@ -49,13 +49,13 @@ XI O2 OUT VDD VSS pgood_inv                           ; restores the sense: OUT 
 .subckt pgood VSTOR VSS IBP VREF RDY PDH PG OV EN CUT
 XMbd IBP IBP VSS VSS sg13_hv_nmos w=4u l=4u           ; IBP receiver diode, 100 nA; tails are 2u/4u copies
 XIpdh PDH PDHB VSTOR VSS pgood_inv                    ; not PDH, for EN
-* ---- divider (segments of 25.7 kOhm: 40 + 118 | 2 + 145 | 95), cut at the top in PD ----
+* ---- divider (segments of 25.7 kOhm: 40 + 118 | 2 + 144 | 96), cut at the top in PD ----
 XMcut T0 PDH VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u     ; PD cut; a few kOhm against 10 MOhm
 XR1a T0 T1 VSS rppd w=0.5u l=50u b=39                 ; 40 segments shorted while PG is high: fall/rise = 360/400
 XR1b T1 NPG VSS rppd w=0.5u l=50u b=117               ; 118 segments
 XR2a NPG T2 VSS rppd w=0.5u l=50u b=1                 ; 2 segments shorted while OV is high: OV hysteresis
-XR2b T2 NOV VSS rppd w=0.5u l=50u b=144               ; 145 segments
-XR3 NOV VSS VSS rppd w=0.5u l=50u b=94                ; 95 segments: OV tap
+XR2b T2 NOV VSS rppd w=0.5u l=50u b=143               ; 144 segments
+XR3 NOV VSS VSS rppd w=0.5u l=50u b=95                ; 96 segments: OV tap (95 before mismatch samples: stop 3.13-3.16 V now)
 XCcp T0 NPG cap_cmim w=27u l=27u                      ; 1.1 pF: cancels the divider RC at the PG tap
 XCco T0 NOV cap_cmim w=11.5u l=11.5u                  ; 0.2 pF: cancels the divider RC at the OV tap
 XMhp T0 PGB T1 VSTOR sg13_hv_pmos w=1u l=0.4u         ; PG hysteresis switch (Vsg = VSTOR)

@@ -53,7 +53,7 @@ stress_ls2u_gd); the bench ovp at tt reads storage minus LX2 at 3.746 V up to th
 ovp_zcs_stress). The cure is a damper across the inductor (a cascoded nmos switch and 0.2 kOhm of
 rppd) closed by an end-of-discharge detector in drv: bench drv_ontime now reads 3.17 V tt, 3.18 V
 slow_cold, 3.15 V fast_hot on the ZCS and the upper LS2 (signoff sim runs of the damper's design;
-docs/design-notes.md, pstage and drv). Cycles whose LX2 peaks below about 1 V still ring below
+doc/design-notes.md, pstage and drv). Cycles whose LX2 peaks below about 1 V still ring below
 -0.3 V (review-R21 on signoff/pending).
 
 4. The off-state pull-down does not hold an open PD pin low in the cold

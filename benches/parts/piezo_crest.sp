@@ -6,7 +6,7 @@
 * Rin the macro has (design review R23). The deck sets .param ipk, rpz and tpz.
 *
 * Before tpz the macro powers up from 0 V inner nodes and its converter starts switching (EN rises
-* 0.9-2.5 us after power-up over the corners and storage levels, docs/design-notes.md), and a
+* 0.9-2.5 us after power-up over the corners and storage levels, doc/design-notes.md), and a
 * converter that runs drains the capacitor at v/(Rin Cp), 75 mV a us. So Bpz0 ties the capacitor to
 * the steady-state waveform of rpz, v(0) (cos w(t - tpz) + w rpz Cp sin w(t - tpz)), with 1 S until
 * tpz, and lets go from there with a 0.2 us time constant: its pull falls below the 3.3 mS

@@ -26,7 +26,7 @@ and the storage capacitor are off-chip.
 ```
 
 Ports: PZP PZN (transducer), LX1 LX2 (inductor), VSTOR, VSS, PD (in, active high), DUTY (in: 0 = 20 %,
-5 kOhm; 1 = 30 %, 2.2 kOhm), PG (out). The blocks and their contracts are in docs/interfaces.md.
+5 kOhm; 1 = 30 %, 2.2 kOhm), PG (out). The blocks and their contracts are in doc/interfaces.md.
 cells/ holds one subcircuit a file, and cells/harvester.spice joins them.
 
 ## Results
@@ -103,7 +103,7 @@ corner) were not run on these cells.
 
 Run length (design review R13, R22). A whole-circuit run costs time points: the harvest deck takes
 1,034 a 1 us switching cycle at tt (998 fast_hot, 1,115 slow_cold), about 500 of them at each clock
-edge, where some 20 logic transitions run in series at 10-30 ps steps (docs/design-notes.md, whole
+edge, where some 20 logic transitions run in series at 10-30 ps steps (doc/design-notes.md, whole
 circuit, has the three attempts that brought it down from 1,658). The harvest benches hold storage
 from t = 0, start the bench piezo at its crest at 5 us near its steady state and measure one piezo
 period, 15-115 us, in a 117 us run; at tt that bench read Rin 4.7283 against 4.7326 kOhm and p_net

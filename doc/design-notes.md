@@ -390,6 +390,23 @@ exploratory ngspice runs with the real bias block unless a bench is named.
 - See bias above ("ngspice stalled at logic edges"): pgood now takes VREF through 0.1 MOhm
   and 55 fF.
 
+### Device mismatch put the OV stop past 3.25 V
+- Failed: 8 mismatch samples of bench pgood_mm at tt (`signoff sim ... pgood_mm --samples 8`,
+  2026-12-24) read the OV stop at 3.110-3.251 V, one sample past the 3.25 V of row ov_stop_mm
+  (sigma 46 mV; PG rise sigma 24 mV).
+- Cause: VREF's spread, set by how the Ip units (2 x 4u/4u) match M4's diode in bias, and the
+  comparator's 2u/1u input pair and 1u/1u loads (about 7 mV sigma at the comparator, 38 mV on
+  storage through the divider).
+- Tried: the comparator alone at 4u/2u pair and 2u/2u loads: sigma 37 mV, 3.155-3.265 V, still one
+  sample out (same bench and samples).
+- Fix: the comparator as above and bias's PB mirror set (M3, M4, Ip, IBO, IBP) at 8u/8u, 64 um2 a
+  unit, the small copies (emitter feed, RDY copy) at L = 8 um: OV stop 3.154-3.224 V (sigma 25 mV),
+  PG rise 1.347-1.383 V, all five pgood_mm rows met. The larger input pair loads the divider's taps
+  more: on bench pgood at tt the OV stop rose from 3.159 to 3.176 V and resume fell from 3.095 to
+  3.082 V (the comparator's lag on the 10 mV/us ramp; slow_cold resume 3.068 V against >= 3.0 V);
+  bias's outputs did not move (ref_start 0.203 / 0.145 / 0.270 uA, osc 1.0006 MHz at tt; `signoff
+  sim` of pgood, ref_start and osc at each corner, 2026-12-24).
+
 ### Listed, not fixed: the storage-low clear is slow at 0.6 V, ss -40 C
 - Storage at 2.0 V with PG high, PD high, storage falling to 0.6 V, then PD released: PG clears and
   CUT falls within 10 us (tt, fast_hot) but 146 us (ss, -40 C) after PD release, since at 0.6 V and
@@ -501,6 +518,22 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   the 150-450 us project rows are judged by `make signoff` only (ci-scope on pending). The time-outs
   of harvest and coldstart are now 100 and 110 minutes, so that CI ends inside its two hours even
   when a run is slow. Looser solver tolerances were tried first (below).
+
+### restart stalled at slow_cold after `resume`
+- Failed: the restart deck halted at PG's rise with `stop`, read storage, set a second `stop` at
+  55 mV above it and went on with `resume`. At slow_cold ngspice stopped with "timestep too small"
+  at the bias block's PNP 70 ns after the resume (148.07 us), at the first gate pulse; the same
+  deck run straight through to 165 us, without the halt, held (exploratory runs of
+  benches/restart.sp at slow_cold, 2026-12-24). The resume restarts the step control from the
+  halt's small step, at a logic edge.
+- Fix: one transient and one `stop`. A bench sample-and-hold outside the macro (behavioural
+  current sources into 1 pF, reading the macro's nodes and drawing nothing from them) latches when
+  PG and CUT are high after 100 us with storage past 1.2 V and holds storage's level from then; the
+  run stops when storage is 55 mV above it. `signoff sim ... restart` of the new deck: met at
+  slow_cold, 47.81 us (storage 1.448 V at PG, risen 57.9 mV), and at tt, 37 us (1.277 V at PG, as
+  the old deck). The other event benches (coldstart, coldstart_pdopen, ovp, wakeup) still halt and
+  resume and held at tt, slow_cold and fast_hot (coldstart and wakeup in the CI run of b44678b,
+  coldstart_pdopen and ovp in `signoff sim` runs at each corner, 2026-12-24).
 
 ### Looser solver tolerances stall at logic edges (run length, review R13)
 - Where the time goes (exploratory 20-30 us runs of the harvest deck at tt, `rusage all`): 83 % of the

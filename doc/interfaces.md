@@ -2,7 +2,7 @@
 
 The ports, signal levels and budgets that join the leaf blocks in cells/. cells/harvester.spice
 instantiates them in this order and adds the estimated wire loads. Where this page differs from the
-first-cut table of the architecture, the reason is given here and in docs/design-notes.md.
+first-cut table of the architecture, the reason is given here and in doc/design-notes.md.
 
 ## Domains and conventions
 
@@ -44,7 +44,7 @@ first-cut table of the architecture, the reason is given here and in docs/design
   before the charge current starts and rises a gate after it stops.
 - EN low: CT held at VL, Ic dumped, Id off, CLK high, REF = VH; when EN rises the comparator already sees
   CT < VH, so the first charge phase starts at once from VL and is whole.
-- Budget: <= 4.5 uA from VSTOR at tt, 2.0 V; comparator delay <= 10 ns (not met, docs/design-notes.md,
+- Budget: <= 4.5 uA from VSTOR at tt, 2.0 V; comparator delay <= 10 ns (not met, doc/design-notes.md,
   osc); leakage only when IBO is zero (power-down).
 
 ## Timing contract (drv)
@@ -109,7 +109,7 @@ A gate cross-coupled rectifier (rect) feeds a three-switch buck-boost (pstage, d
 DCM by a 1 MHz relaxation oscillator (osc), so the transducer sees Rin = 2L/(D^2 Tsw) whatever
 storage does. bias gives currents and a flat VREF; pgood cuts the direct charging path (dpath) and
 starts the oscillator once storage is up. The inductor (100 uH, Q = 20 at 1 MHz) and the storage
-capacitor are off-chip. Block ports and contracts: docs/interfaces.md.
+capacitor are off-chip. Block ports and contracts: doc/interfaces.md.
 
 Macro ports: PZP PZN (transducer), LX1 LX2 (inductor), VSTOR (storage, the only supply), VSS,
 PD (in, active high), DUTY (in, 0 = 20 %, 1 = 30 %), PG (out, power good).
