@@ -1,5 +1,144 @@
+Design review
+=============
+
+The findings R1-R24 of the plan's two design reviews, each with the run that shows it, its figure
+(tt / slow_cold / fast_hot where three are given) and its status. Every figure is schematic. A
+finding that is not fully shown stands on signoff/pending as review-RN. The README's tables hold
+the figures of the latest CI run; where a row here says "see the README", its figure is there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - id
+     - finding
+     - run that shows it
+     - figure
+     - status
+   * - R1
+     - Unloaded storage charges past 3.3 V.
+     - ovp at every corner (rows ovp, ovp_zcs_stress, ovp_hs_stress); pgood at every corner (ov_stop, ov_resume); pgood_mm, 8 mismatch samples at tt
+     - OV stop 3.147 / 3.132 / 3.160 V, resume 3.055 / 3.043 / 3.071 V (signoff sim pgood, 2026-12-24); samples 3.122-3.230 V; ovp: see the README
+     - OV stop met, also with mismatch; the ZCS's reverse stress up to the stop is open (ovp_zcs_stress on pending)
+   * - R2
+     - PG thresholds drift with temperature.
+     - pgood at every corner (pg_rise, pg_fall, pg_hyst, pg_early); pgood_mm at tt
+     - PG rise 1.364 / 1.357 / 1.370 V, fall 1.190 / 1.181 / 1.196 V (signoff sim pgood, 2026-12-24); samples rise 1.346-1.404 V, fall 1.172-1.220 V
+     - fixed: PNP-based flat VREF
+   * - R3
+     - PG rises before the reference is up.
+     - coldstart at every corner (t_start_us counts to PG held, DPATH cut, HS pulsed, storage 50 mV up); coldstart_pdopen at every corner; pgood row pg_early
+     - see the README's table (cold_start, coldstart_pdopen, pg_early)
+     - met
+   * - R4
+     - Series resistance and the dead zone raise Rin.
+     - harvest at every corner (Rin beside 2L/(D^2 T)); rin_20 with its 8 samples a corner
+     - Rin 5.079 / 4.481 / 5.972 kOhm against 2L/(D^2 T) = 4.489 / 3.838 / 5.283 kOhm (CI run of b44678b)
+     - met with every sample; the 30 % mode is 33 % above its law (README)
+   * - R5
+     - HS off level from a floating VMAX.
+     - harvest (hs_off_2v0), rin_span (hs_off_1v5, hs_off_3v0)
+     - 2.0 V: -0.057 / -0.068 / -0.027 V; 1.5 V: -0.063 / -0.212 / -0.039 V; 3.0 V: -0.038 / -0.039 / -0.038 V (CI run of b44678b)
+     - hs_off_1v5 misses at slow_cold (pending)
+   * - R6
+     - On-time follows storage.
+     - drv_ontime at every corner (row drv_ontime)
+     - shift 0.021 / 0.035 / 0.104 ns over storage 1.5-3.0 V (limit 4; CI run of b44678b)
+     - met
+   * - R7
+     - Comparator delay is a period term, not a duty term.
+     - osc at every corner (osc_duty\*, osc_f\*); osc_mm, 8 mismatch samples at tt
+     - duty 19.90-20.25 % and 29.94-30.32 % (CI run of b44678b); samples: see the README
+     - met; comparator delay over the 10 ns budget (osc-comparator-delay on pending)
+   * - R8
+     - DPATH drops about Vtp.
+     - dpath at every corner (dpath_drop); coldstart at slow_cold
+     - drop at 200 uA 0.595 / 0.739 / 0.448 V (limit 0.8; CI run of b44678b)
+     - fixed
+   * - R9
+     - ZCS well current and the LX2 ring.
+     - harvest (zcs_well_pct, lx2_min_v); drv_ontime (drv_lx2_min, stress_zcs)
+     - ZCS junction share 0.00079 / 0.00006 / 0.00449 %; LX2 down to -0.365 / -0.491 / -0.274 V over a piezo period (CI run of b44678b)
+     - weak cycles still ring (review-R21); the guard rings are a layout item (review-R9)
+   * - R10
+     - Control current over budget.
+     - ctrl at tt
+     - 7.99 uA (limit 12; CI run of b44678b)
+     - fixed
+   * - R11
+     - Wake after PD must re-decide PG.
+     - wakeup at every corner (row wake); wakeup at fast_hot, 1.5 V among the crossings
+     - see the README's table (wake)
+     - met at the corners; the crossing: see review-R11 on pending
+   * - R12
+     - No bench runs DUTY = 1; open pins mid-rail.
+     - harvest30_2v0 at every corner; harvest30_1v5 and _3v0 in make sweeps; pdpin at every corner
+     - Rin at 30 %, 2.0 V: 2.818 / 3.077 / 3.029 kOhm (CI run of b44678b)
+     - met at 2.0 V; 1.5 and 3.0 V not run on these cells (review-R12)
+   * - R13
+     - rin_20 alone overruns a 30 min CI.
+     - .ci/run on a clean clone; run times in the README
+     - see the README (CI time)
+     - CI within its limit; 3 min a run not met (review-R13)
+   * - R14
+     - CI judged a thinned copy of the locked rows.
+     - .ci/run on a clean clone: signoff run on each configuration whole
+     - rin_20's 24 samples, rin_span and every locked row in CI (README, CI time)
+     - fixed: signoff/harvester_ci.toml and its generator removed
+   * - R15
+     - LX2 rings below VSS: 3.4-3.6 V on the ZCS and the upper LS2.
+     - drv_ontime (stress_zcs, stress_ls2u_gd, drv_lx2_min); ovp (ovp_zcs_stress); harvest (lx2_min_v)
+     - ZCS 3.170 / 3.184 / 3.154 V in drv_ontime (CI run of b44678b); ovp_zcs_stress and lx2_min_v: README and pending
+     - damper built (doc/design-notes.md, pstage 3-5 and drv); ovp_zcs_stress and weak cycles open (pending)
+   * - R16
+     - HS over 3.3 V at storage 1.5 V, VRECT 2.41 V, slow_cold.
+     - exploratory drv run (VRECT - LX1 3.40 V)
+     - 3.40 V at slow_cold
+     - open (review-R16): no stress row reads the case yet
+   * - R17
+     - EN falling mid on-phase opens every switch at once.
+     - exploratory drv runs
+     - LX1 below -0.3 V for 68 ns at 1.5 V and 43 ns at 3.0 V, tt
+     - open (review-R17)
+   * - R18
+     - The first gate pulse after PD release is short.
+     - wakeup at every corner
+     - first pulse 192 ns against 245 ns at slow_cold (CI run of b44678b)
+     - open (review-R18); wake met counting the second pulse
+   * - R19
+     - The scripts refused a run ending a few ulps early, read lx2_min_v past the window, read 010 as octal.
+     - tests/test_measure.tcl, known-answer cases tests/cases/exact_known.tcl (make test)
+     - each case passes in make test
+     - fixed
+   * - R20
+     - Re-closing LS2 made a switch loop round L and moved Rin 20-50 %.
+     - rin_span; drv_ontime
+     - rin_span 8.309 / 6.372 / 10.852 % (CI run of b44678b)
+     - no loop round L (a damper of 0.2 kOhm and a switch); rin_span misses at fast_hot (pending)
+   * - R21
+     - Weak cycles are not damped.
+     - harvest (lx2_min_v over a whole piezo period)
+     - -0.365 / -0.491 / -0.274 V (CI run of b44678b)
+     - open (review-R21)
+   * - R22
+     - The run length misses its budget.
+     - harvest prints points_per_cycle (row harvest_points); rin_span as three processes
+     - 1,034 / 1,115 / 998 points a cycle (CI run of b44678b)
+     - missed after three attempts (pending); rin_span's levels run side by side
+   * - R23
+     - Shortened benches can pass a broken converter.
+     - coldstart ends 50 mV past PG's storage level; harvest starts the piezo at its crest; both against their long versions
+     - harvest 117 us against 150 us at tt: Rin 4.7283 against 4.7326 kOhm (README)
+     - built; compared at tt only (review-R23)
+   * - R24
+     - Stress judged per device pair; OV stop at most 3.25 V.
+     - drv_ontime stress rows; pgood ov_stop
+     - see R1 and the README's stress rows
+     - ov_stop met; the reads at storage 1.5 V with VRECT 2.41 V are open (review-R16)
+
+
 Second design review: cases that held for the plan
-===================================================
+---------------------------------------------------
 
 Four cases were raised against the plan by reading it. Each was checked by the shortest simulation
 that would show it; the ones below held for the plan as written. The design's answer and the row or
@@ -7,7 +146,7 @@ bench that now watches each are given with it. Figures name the run that made th
 "exploratory" were hand runs of the blocks and are not part of CI.
 
 1. Storage that runs down in power-down leaves PG latched high
---------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan kept PG's state through power-down in a CMOS latch on storage, and let the reference
 re-decide it after power-down. If storage leaks down to about 0.6 V in power-down, the reference
@@ -24,7 +163,7 @@ PG high, PD high, storage leaks to 0.6 V, PD released, piezo returns) carries th
 t_start_us <= 300.
 
 2. The high side's well on VHI starves it at 30 % duty and high storage
------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With DUTY high the piezo peaks near 1.0 V, so the high side's gate drive is at most 1.0 V. A well on
 VHI = max(VRECT, VSTOR) = 3.0 V adds 2 V of reverse body bias. Exploratory run (the 1200 um high
@@ -39,7 +178,7 @@ rows harvest30_rin_1v5, _2v0, _3v0 (1.54-3.08 kOhm); CI runs harvest30_2v0 at ev
 `make sweeps` runs the 1.5 and 3.0 V levels at every corner (sweeps/sweeps.toml).
 
 3. LX2 overstresses the low-side charge switch at the top of the storage range
-------------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each cycle LS2 turns off and the inductor lifts LX2 to storage plus the ZCS drop. Bench drv_ontime
 (storage 3.0 V) reads LX2 at 3.61 V tt, 3.69 V slow_cold, 3.53 V fast_hot (figure vds_max_ls2_v):
@@ -57,7 +196,7 @@ doc/design-notes.md, pstage and drv). Cycles whose LX2 peaks below about 1 V sti
 -0.3 V (review-R21 on signoff/pending).
 
 4. The off-state pull-down does not hold an open PD pin low in the cold
------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Exploratory operating-point run of the PD pin with 1 nA injected and the off-state leaker alone
 (50 um nmos, gate and source on VSS): the leaker never sinks 1 nA below the storage level at

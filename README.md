@@ -149,5 +149,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on sign
   the planted fault in tests/faults/.
 - signoff/: the sign-off configuration (harvester.toml), its benches and rows (parts/), the locked
   limits (an equal copy) and the pending list. sweeps/: the sweeps outside CI.
-- docs/: interfaces, the design review table (review.md) and the design notes; doc/design_review.rst
-  holds the second review's cases.
+- doc/: the blocks' interfaces (interfaces.md), the design notes (design-notes.md) and the design
+  review (design_review.rst: the findings R1-R24 with the run, figure and status of each, and the
+  second review's cases).

@@ -394,18 +394,21 @@ exploratory ngspice runs with the real bias block unless a bench is named.
 - Failed: 8 mismatch samples of bench pgood_mm at tt (`signoff sim ... pgood_mm --samples 8`,
   2026-12-24) read the OV stop at 3.110-3.251 V, one sample past the 3.25 V of row ov_stop_mm
   (sigma 46 mV; PG rise sigma 24 mV).
-- Cause: VREF's spread, set by how the Ip units (2 x 4u/4u) match M4's diode in bias, and the
-  comparator's 2u/1u input pair and 1u/1u loads (about 7 mV sigma at the comparator, 38 mV on
-  storage through the divider).
-- Tried: the comparator alone at 4u/2u pair and 2u/2u loads: sigma 37 mV, 3.155-3.265 V, still one
-  sample out (same bench and samples).
-- Fix: the comparator as above and bias's PB mirror set (M3, M4, Ip, IBO, IBP) at 8u/8u, 64 um2 a
-  unit, the small copies (emitter feed, RDY copy) at L = 8 um: OV stop 3.154-3.224 V (sigma 25 mV),
-  PG rise 1.347-1.383 V, all five pgood_mm rows met. The larger input pair loads the divider's taps
-  more: on bench pgood at tt the OV stop rose from 3.159 to 3.176 V and resume fell from 3.095 to
-  3.082 V (the comparator's lag on the 10 mV/us ramp; slow_cold resume 3.068 V against >= 3.0 V);
-  bias's outputs did not move (ref_start 0.203 / 0.145 / 0.270 uA, osc 1.0006 MHz at tt; `signoff
-  sim` of pgood, ref_start and osc at each corner, 2026-12-24).
+- Cause: the comparator's 2u/1u input pair and 1u/1u loads, and VREF's spread, set by how bias's Ip
+  units (2 x 4u/4u) match M4's diode, both seen on storage through the divider.
+- Tried, same bench and samples: the comparator at a 4u/2u pair and 2u/2u loads: sigma 37 mV,
+  3.155-3.265 V, one sample out. Then bias's PB mirrors too (M3, M4, Ip, IBO, IBP at 8u/8u, the
+  small copies at L = 8 um): sigma 25 mV, 3.154-3.224 V, every row met, but wake at slow_cold went
+  from 3.76 us to past the bench's reach (five gate pulses in its 8 us after PD release) and tt
+  from 2.16 to 2.87 us: the bias loop restarts after PD slower with four times the gate on PB. At
+  8u/4u (32 um2): 3.158-3.250 V (one sample 0.3 mV out) and wake 4.92 us at slow_cold. Not kept.
+- Fix: the 4u/2u pair and 2u/2u loads, bias unchanged, and the OV tap one segment longer (96 of
+  400 in place of 95), which moves the stop 1 % down: samples 3.122-3.230 V, resume 3.028-3.138 V,
+  PG rise 1.346-1.404 V, every pgood_mm row met; bench pgood: stop 3.147 / 3.132 / 3.160 V and
+  resume 3.055 / 3.043 / 3.071 V at tt / slow_cold / fast_hot; wake at slow_cold 3.819 us (`signoff
+  sim` of pgood_mm, pgood and wakeup, 2026-12-24). The larger pair loads the divider's taps more,
+  so the comparator lags a 10 mV/us ramp by about 1.5 us more (stop up, resume down by about 15 mV
+  against a pair of 2 um2 on the same tap).
 
 ### Listed, not fixed: the storage-low clear is slow at 0.6 V, ss -40 C
 - Storage at 2.0 V with PG high, PD high, storage falling to 0.6 V, then PD released: PG clears and
