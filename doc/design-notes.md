@@ -538,6 +538,21 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   resume and held at tt, slow_cold and fast_hot (coldstart and wakeup in the CI run of b44678b,
   coldstart_pdopen and ovp in `signoff sim` runs at each corner, 2026-12-24).
 
+### The KLU solver: faster, but restart stalled at slow_cold
+- Tried: `.option klu` (ngspice's KLU in place of its default sparse solver) with the options in use.
+  harvest at tt and fast_hot gave the same figures to the last printed digit (Rin 5.0788 and
+  5.9724 kOhm, p_net 173.46 and 174.18 uW, 1,033.7 and 997.5 points a cycle; `signoff sim ...
+  harvest --samples 0` with klu, 2026-12-24, against the CI run of b44678b). On a 25 us probe of the
+  harvest deck at tt it took 194 s against 204 s, the same time points (exploratory runs side by
+  side): the device load, not the factorisation, takes most of the time.
+- Failed: with the pgood of the mismatch fix, restart at slow_cold stalled ("timestep too small",
+  reported at the bias PNP) at 148.10 us, where an on-phase runs with VRECT at 1.94 V above storage
+  at 1.45 V and osc's comparator is tripping (a rerun that saved every node from 147.9 us: no
+  accepted point shows a node out of its rails, so the diverged iterate is a rejected one). The
+  same deck held without klu (47.85 us), and with klu on the pgood before the fix (47.81 us).
+  Not adopted: the default solver, which the whole CI run has held on, stays. The edge itself is
+  marginal at slow_cold (the stop/resume deck stalled 30 ns earlier on the default solver).
+
 ### Looser solver tolerances stall at logic edges (run length, review R13)
 - Where the time goes (exploratory 20-30 us runs of the harvest deck at tt, `rusage all`): 83 % of the
   analysis time is the device load (the PSP103 evaluations), 10 % the factorisation; the matrix has
