@@ -6,8 +6,17 @@ BENCH ?= harvest
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEP_BENCHES := harvest30_1v5 harvest30_3v0
+# The crossings (sweeps/crossings.toml): every block bench at the passive crossings; at the supply
+# crossings only the benches that take storage from {vdd}, with wakeup (design review R11), since the
+# others hold storage themselves and there give the decks of slow_cold and fast_hot
+CROSSING_PASSIVE_BENCHES := osc pgood rect dpath pdpin ref_start drv_ontime
+CROSSING_PASSIVE_CORNERS := ss_cold_bcs,ff_hot_wcs
+CROSSING_SUPPLY_BENCHES := dpath pdpin ref_start wakeup
+CROSSING_SUPPLY_CORNERS := ss_cold_3v0,ff_hot_1v5
+# Rows on these benches whose limit the specification takes at tt alone (signoff/parts/rows.toml)
+CROSSING_TT_ROWS := osc_current drv_current drv_gate_charge rect_loss pgood_current bias_current
 
-.PHONY: harvest sim test test-scripts signoff sweeps clean
+.PHONY: harvest sim test test-scripts signoff sweeps crossings clean
 
 # Run the main bench at typical
 harvest:
@@ -46,6 +55,29 @@ sweeps:
 	for b in $(SWEEP_BENCHES); do \
 	  echo "== $$b (exit $$(cat build/sweeps/$$b.rc))"; cat build/sweeps/$$b.log; \
 	  [ "$$(cat build/sweeps/$$b.rc)" = 0 ] || rc=1; \
+	done; exit $$rc
+
+# Run each block's shortest bench once at the crossings of the specification's ranges, outside CI,
+# two ngspice runs at a time; the rows judge the figures. Logs, tables and run folders go to
+# build/crossings/ (passive/ and supply/). --corner puts the crossings in place of every row's corners,
+# so the block budgets taken at tt alone are judged there too: their misses are printed as not binding.
+# The target fails when another row misses, or when signoff stops without its closing line.
+crossings:
+	@mkdir -p build/crossings; rc=0; \
+	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_PASSIVE_BENCHES) --corner $(CROSSING_PASSIVE_CORNERS) \
+	  --samples 0 -j 2 --out build/crossings/passive > build/crossings/passive.log 2>&1; \
+	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_SUPPLY_BENCHES) --corner $(CROSSING_SUPPLY_CORNERS) \
+	  --samples 0 -j 2 --out build/crossings/supply > build/crossings/supply.log 2>&1; \
+	for part in passive supply; do \
+	  log=build/crossings/$$part.log; cat $$log; \
+	  grep -q '^Not a sign-off' $$log || { echo "crossings: signoff sim did not finish ($$log)"; rc=1; }; \
+	  for row in $$(sed -n 's/^row \([^,]*\), .*/\1/p' $$log); do \
+	    grep -q "^row $$row, met" $$log && continue; \
+	    case " $(CROSSING_TT_ROWS) " in \
+	      *" $$row "*) echo "crossings: $$row missed, a block budget taken at tt alone: not binding here";; \
+	      *) echo "crossings: $$row missed ($$part)"; rc=1;; \
+	    esac; \
+	  done; \
 	done; exit $$rc
 
 clean:

@@ -629,3 +629,32 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   points a us under the whole run. Per-phase options (tight through start-up, loose after) could
   not be made: an `option reltol=...` between `stop` and `resume` left the run's count unchanged
   (62,017 points against 62,012).
+
+## Crossings
+
+The specification asks each block's shortest bench to run once, outside CI, where its ranges cross:
+slow and cold at the top of storage (ss_cold_3v0: ss, -40 C, 3.0 V, wcs passives), fast and hot at
+the bottom (ff_hot_1v5: ff, 85 C, 1.5 V, bcs), and passives against transistors (ss_cold_bcs:
+slow_cold with rppd and cmim at bcs; ff_hot_wcs: fast_hot with rppd and cmim at wcs). Run:
+`make crossings` (sweeps/crossings.toml), 2026-12-24, the rows of signoff/parts/rows.toml and the
+locked rows judging the figures; the figures are in the README.
+
+- Run: osc, pgood, rect, dpath, pdpin, ref_start and drv_ontime at ss_cold_bcs and ff_hot_wcs;
+  dpath, pdpin, ref_start and wakeup at ss_cold_3v0 and ff_hot_1v5. The corner reaches a deck only
+  through the kit's .lib lines, the temperature and {vdd} (the run decks of dpath at ss_cold_3v0
+  and ss_cold_bcs differ in those lines alone), and osc, pgood, rect and drv_ontime do not read
+  {vdd}: at the supply crossings they would be the slow_cold and fast_hot runs again.
+- Failed: nothing that binds there. Every row that the specification takes at every corner was
+  met at each crossing, wake at ff_hot_1v5 (design review R11) with 2.235 us against 5 us, its
+  first gate pulse after PD release counting (154 ns, 92 % of the steady 166 ns).
+- Missed where it does not bind: bias_current (a block budget taken at tt) read 1.005 uA at
+  ff_hot_1v5 against its 1 uA. Cause: the beta multiplier's current goes as 1/(mu Cox R^2), so
+  bcs rppd and 85 C (low mobility) give the most; fast_hot, which the row does not take either, reads
+  1.027 uA (`signoff sim` ref_start at fast_hot, same day). Not changed.
+- Thinnest margins, met: OV resume 3.025 V at ff_hot_wcs (limit 3.0 V) and PG fall 1.179 V there
+  (limit 1.15 V), against 3.071 and 1.196 V at fast_hot (`signoff sim` pgood at fast_hot and
+  slow_cold, same day). Cause: VREF reads 0.8168 V at ff_hot_wcs against 0.8284 V at fast_hot (-1.4 %; ref_start
+  at fast_hot, same day), and PG rise, PG fall, OV stop and OV resume move by -1.5, -1.5, -1.4 and
+  -1.5 %: nearly the whole shift is VREF's, which the wcs rppd lowers. Not changed: OV resume keeps
+  25 mV. Device mismatch was sampled at tt only; with mismatch at ff_hot_wcs (or at slow_cold,
+  3.043 V in the same run) OV resume could fall below 3.0 V; not run.

@@ -19,6 +19,6 @@ signoff/pending where they are open; doc/design_review.rst keeps the second revi
 | R8 | DPATH drops about Vtp | dpath at every corner (dpath_drop); coldstart at slow_cold | drop at 200 uA 0.595 / 0.739 / 0.448 V (limit 0.8); storage at PG 1.376 / 1.358 V (tt / slow_cold) | fixed |
 | R9 | ZCS well current and LX2 ring | harvest (zcs_well_pct, lx2_min_v); drv_ontime (drv_lx2_min, stress_zcs) | ZCS junction share 0.00079 / 0.00006 / 0.00449 %; LX2 down to -0.365 / -0.491 / -0.274 V over a piezo period (exploratory harvest runs), -0.165 / -0.179 / -0.149 V in drv_ontime | the damper stops the ring of strong cycles; weak cycles still ring (review-R21) and the guard rings are a layout item (review-R9) |
 | R10 | control current over budget | ctrl at tt (each block's share) | 7.97 uA: drv 3.01, osc 3.84, bias 0.77, pgood 0.34, dpath 0 (limit 12) | fixed |
-| R11 | wake after PD must re-decide PG | wakeup at every corner (row wake) | 2.162 / 3.762 / 1.136 us (limit 5) | met; the fast_hot 1.5 V crossing is not run (review-R11) |
+| R11 | wake after PD must re-decide PG | wakeup at every corner (row wake) | 2.162 / 3.762 / 1.136 us (limit 5); 2.235 us at ff 85 C storage 1.5 V (make crossings, 2026-12-24) | met, the fast_hot 1.5 V crossing too |
 | R12 | no bench runs DUTY = 1; open pins mid-rail | harvest30_2v0 at every corner (CI); harvest30_1v5 and _3v0 in make sweeps; pdpin at every corner | Rin at 30 %, 2.0 V: 2.818 / 3.077 / 3.029 kOhm; open PD pin 44 / 56 / 34 uV (pd_open) | met at 2.0 V; 1.5 and 3.0 V not run on these cells, 37 uW delivered at slow_cold (review-R12) |
 | R13 | rin_20 alone overruns a 30 min CI | .ci/run on a clean clone, and the run times in the README | CI runs signoff/harvester.toml whole, rin_20's 24 samples included; harvest 13-17 min a run beside seven others | CI within its limit (README); 3 min a run not met (review-R13) |
