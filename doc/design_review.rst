@@ -67,9 +67,9 @@ the figures of the latest CI run; where a row here says "see the README", its fi
      - fixed
    * - R11
      - Wake after PD must re-decide PG.
-     - wakeup at every corner (row wake); wakeup at fast_hot, 1.5 V among the crossings
-     - see the README's table (wake)
-     - met at the corners; the crossing: see review-R11 on pending
+     - wakeup at every corner (row wake); wakeup at ff 85 C with storage 1.5 V among the crossings (make crossings)
+     - corners: see the README's table (wake); 2.235 us at ff 85 C, 1.5 V (make crossings, 2026-12-24)
+     - met, the crossing too
    * - R12
      - No bench runs DUTY = 1; open pins mid-rail.
      - harvest30_2v0 at every corner; harvest30_1v5 and _3v0 in make sweeps; pdpin at every corner
