@@ -92,9 +92,9 @@ the figures of the latest CI run; where a row here says "see the README", its fi
      - damper built (doc/design-notes.md, pstage 3-5 and drv); ovp_zcs_stress and weak cycles open (pending)
    * - R16
      - HS over 3.3 V at storage 1.5 V, VRECT 2.41 V, slow_cold.
-     - exploratory drv run (VRECT - LX1 3.40 V)
-     - 3.40 V at slow_cold
-     - open (review-R16): no stress row reads the case yet
+     - drv_stress at every corner (rows stress_vr_hs, _ls1, _ls2, _zcs, _damper)
+     - HS 2.80 / 2.84 / 2.80 V, LS1 3.04 / 3.03 / 3.04 V (signoff sim drv_stress, 2026-12-24); 3.40 V on an earlier driver
+     - met
    * - R17
      - EN falling mid on-phase opens every switch at once.
      - exploratory drv runs
@@ -134,7 +134,7 @@ the figures of the latest CI run; where a row here says "see the README", its fi
      - Stress judged per device pair; OV stop at most 3.25 V.
      - drv_ontime stress rows; pgood ov_stop
      - see R1 and the README's stress rows
-     - ov_stop met; the reads at storage 1.5 V with VRECT 2.41 V are open (review-R16)
+     - ov_stop met; the pairs at 1.5 V with VRECT 2.41 V and at 3.0 V met; at the OV stop LS1, LS2, the damper and the junctions are not read (review-R24)
 
 
 Second design review: cases that held for the plan

@@ -198,6 +198,15 @@ unless another run is named.
    (run length, review R13): fewer points there need a slower damper closing or fewer detector
    nodes.
 
+17. **R16 read by a bench of its own: met.** benches/drv_stress.sp (two copies, storage 1.5 and
+   3.0 V, VRECT held stiff at 2.41 V, steady switching) reads every device's three terminal pairs:
+   HS 2.80 / 2.84 / 2.80 V, LS1 3.04 / 3.03 / 3.04 V, LS2 and the ZCS 3.17 / 3.19 / 3.15 V, the
+   damper 3.15 / 3.17 / 3.14 V at tt / slow_cold / fast_hot; LX1 no lower than -0.44 V at 1.5 V
+   storage (`signoff sim ... drv_stress` at each corner, 2026-12-24). The 3.40 V of note 10 was a
+   copy of drv_ontime on the driver of that note; with the later driver (the damper and its
+   detector, fewer transitions an edge) the gap from HS off to LS1 on no longer lets LX1 fall past
+   -0.44 V. With VRECT fed through 50 Ohm and 1 nF, as in drv_ontime, HS read 2.74 V at slow_cold.
+
 The dead times follow storage as inverter delays do (the units need no bias current).
 
 ## osc
