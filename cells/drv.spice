@@ -8,12 +8,12 @@ XP Y A VP VP sg13_hv_pmos w={wp} l={lpp}
 XN Y A VN VN sg13_hv_nmos w={wn} l={lnn}
 .ends drv_inv
 
-* Y = not (A and B); B (EN, static) at the bottom holds the series node at VN.
-.subckt drv_nand2 A B Y VP VN
-XPA Y A VP VP sg13_hv_pmos w=2u l=0.4u
-XPB Y B VP VP sg13_hv_pmos w=2u l=0.4u
-XNA Y A m VN sg13_hv_nmos w=2u l=0.45u
-XNB m B VN VN sg13_hv_nmos w=2u l=0.45u
+* Y = not (A and B); nmos A over B.
+.subckt drv_nand2 A B Y VP VN wn=2u wp=2u
+XPA Y A VP VP sg13_hv_pmos w={wp} l=0.4u
+XPB Y B VP VP sg13_hv_pmos w={wp} l=0.4u
+XNA Y A m VN sg13_hv_nmos w={wn} l=0.45u
+XNB m B VN VN sg13_hv_nmos w={wn} l=0.45u
 .ends drv_nand2
 
 * Y = not (A or B); B's pmos on top, A's at the output.
@@ -34,23 +34,35 @@ XNB Y B VN VN sg13_hv_nmos w={wnb} l=0.45u
 XNC Y C VN VN sg13_hv_nmos w={wnc} l=0.45u
 .ends drv_nor3
 
-* Y = not ((A and B) or C); pmos C on top, A and B side by side under it; nmos A over B.
-.subckt drv_aoi21 A B C Y VP VN wn=3u wp=4u
-XPC m C VP VP sg13_hv_pmos w={wp} l=0.4u
-XPA Y A m VP sg13_hv_pmos w={wp} l=0.4u
-XPB Y B m VP sg13_hv_pmos w={wp} l=0.4u
-XNA Y A n VN sg13_hv_nmos w={wn} l=0.45u
-XNB n B VN VN sg13_hv_nmos w={wn} l=0.45u
-XNC Y C VN VN sg13_hv_nmos w=1u l=0.45u
-.ends drv_aoi21
+* Y = not ((A or B) and (C or D)); nmos A, B side by side at the output, C, D under them;
+* pmos B over A, D over C.
+.subckt drv_oai22 A B C D Y VP VN wna=1u wnb=1u wnc=1u wnd=1u wpa=4u wpb=4u wpc=2u wpd=2u
+XNA Y A n VN sg13_hv_nmos w={wna} l=0.45u
+XNB Y B n VN sg13_hv_nmos w={wnb} l=0.45u
+XNC n C VN VN sg13_hv_nmos w={wnc} l=0.45u
+XND n D VN VN sg13_hv_nmos w={wnd} l=0.45u
+XPB m1 B VP VP sg13_hv_pmos w={wpb} l=0.4u
+XPA Y A m1 VP sg13_hv_pmos w={wpa} l=0.4u
+XPD m2 D VP VP sg13_hv_pmos w={wpd} l=0.4u
+XPC Y C m2 VP sg13_hv_pmos w={wpc} l=0.4u
+.ends drv_oai22
 
 * ---- the driver ----
 .subckt drv CLK EN VSTOR VRECT VHI GHS GLS1 GLS2 LX2 GDM VSS
 
 XI1 EN enb VSTOR VSS drv_inv wn=1u wp=2u
-* ON0 = (not CLK) and EN in one gate; enb's pmos on top holds the series node at VSTOR.
-* 1.5u/4u: drives the line, LS1's NOR3 and XN1 (about 90 fF); CLK sees 2.3 um^2 of gate
-XON CLK enb on0 VSTOR VSS drv_nor2 wn=1.5u wp=4u
+* ON0 = ((not CLK) and EN) or (ON1 and not ON4) in one gate. CLK fall with EN high starts an
+* on-phase; once ON1 is up it holds itself until ON4 is up, so an on-phase cut short at any instant
+* (osc raises CLK as EN falls) still lasts four units and ends through the line in the usual order:
+* LS2 off, HS off, LS1 on a unit later (a shorter pulse died in the line: t3 and t4 stopped
+* half-way, HS stayed on and LS1 came on under it; design notes, drv 17). CLK rise or EN fall ends
+* it at once past ON4, the normal case. With ON1 low, EN low holds ON0 low whatever CLK does: no
+* new on-phase.
+* t1 and t4 nmos under CLK and enb: that node sits at VSS except in a cut-short on-phase. CLK side
+* 3u/4u (3u in series with t4's 3u: the fall of the old 1.5u NOR), enb's pmos on top (its series
+* node stays at VSTOR while EN is high); CLK sees 2.95 um^2 of gate. Hold pmos 2u each: they only
+* hold ON0 against nothing (its pull-down is open while they conduct).
+XON CLK enb t1 t4 on0 VSTOR VSS drv_oai22 wna=3u wnb=1u wnc=1u wnd=3u wpa=4u wpb=4u wpc=2u wpd=2u
 
 * Delay line: one long-channel inverter a unit, taps alternate in polarity:
 * t1 = not ON1, t2 = ON2, t3 = not ON3, t4 = ON4.
@@ -64,23 +76,27 @@ XD3 t2 t3 VSTOR VSS drv_inv wn=1u wp=2u lnn=2.8u lpp=2.8u
 * 2.6 um (2.8 um: 3.77 ns at 1.5 V, fast_hot, longer than the 3.65 ns of the two-inverter units)
 XD4 t3 t4 VSTOR VSS drv_inv wn=2u wp=4u lnn=2.6u lpp=2.6u
 
-* LS2, the timing master: on = ON2 and EN; EN gates here too, so no output waits for the line.
-* 2u/2u NAND: the same rise and fall as the 1.5u/4u inverter it replaced, to within 0.3 ns
-XL2A t2 EN l2b VSTOR VSS drv_nand2
+* LS2, the timing master: on = ON2. 1u/2u: the rise and fall of the 2u/2u NAND with EN that it
+* replaced (on-time at the switches within 0.1 ns in drv_ontime)
+XL2A t2 l2b VSTOR VSS drv_inv wn=1u wp=2u
 * final: 6u/15u against LS2's 0.55 pF, edges about 1 ns at 1.5 V
 XL2B l2b GLS2 VSTOR VSS drv_inv wn=6u wp=15u
 
-* LS1 on = EN and not (ON0 or ON4), one gate on LS1's 0.33 pF: off at once on CLK fall (on0's
+* LS1 on = not (ON0 or ON4 or hs), one gate on LS1's 0.33 pF: off at once on CLK fall (on0's
 * 4u nmos, about 1 ns at 1.5 V), on through three 15u pmos (as one 5u: a faster turn-on kicks
 * GHS below a low VRECT through HS's gate-drain capacitance). t4's nmos 12u: it alone holds GLS1
 * while LX1 falls at HS off, with t4 already sagging; LS1's gate-drain capacitance kicked GLS1 to
-* -0.63 V with 4u, and LS1's reverse channel then let LX1 fall further. enb on top, then t4: the
+* -0.63 V with 4u, and LS1's reverse channel then let LX1 fall further. hs on top, then t4: the
 * series nodes wait at VSTOR while LS1 is off.
-XL1 on0 t4 enb GLS1 VSTOR VSS drv_nor3 wna=4u wnb=12u wnc=1u wp=15u
+* No EN here: LS1 stays on after EN falls, so a running discharge ends through the ZCS, and LX1
+* sits at VSS while switching is stopped. hs (in place of EN) keeps LS1 off whenever HS's pull-down
+* is on, whatever the taps do; ON0's hold (above) makes ON0, hs and ON4 overlap in every on-phase.
+XL1 on0 t4 hs GLS1 VSTOR VSS drv_nor3 wna=4u wnb=12u wnc=1u wp=15u
 
-* HS pull-down command hs = (ON1 or ON3) and EN from the inverted taps; drives XFN (25 fF).
-* 3u/4u: 4u pmos keeps the CLK-fall gap from LS1 off to HS on 0.84 ns or more at 3.0 V
-XHS t1 t3 enb hs VSTOR VSS drv_aoi21 wn=3u wp=4u
+* HS pull-down command hs = ON1 or ON3 from the inverted taps; drives XFN (25 fF) and LS1's NOR3.
+* 3u/2u: the 2u pmos (the two 4u in series of the AOI21 with EN that it replaced) keeps the
+* CLK-fall gap from LS1 off to HS on 0.84 ns or more at 3.0 V
+XHS t1 t3 hs VSTOR VSS drv_nand2 wn=3u wp=2u
 * pull-up command hsb = not hs and not ON0: falls with on0, before hs rises, and rises after
 * hs falls. Drives XN2 and XFT (about 50 fF); hs's pmos on top
 XHB on0 hs hsb VSTOR VSS drv_nor2 wn=2u wp=4u

@@ -84,6 +84,7 @@ The project's own rows (design review findings and block budgets; unlocked):
 | osc_f20, osc_f30 | osc.f_mhz_2v0(_d30) | 0.8-1.25 MHz | 1.001, 1.012 | 0.826, 0.843 | 1.221, 1.233 | met |
 | osc_current | osc.i_osc_ua | <= 4.5 uA at tt | 3.750 | - | - | met |
 | drv_ontime | drv_ontime.ontime_shift_abs_ns | <= 4 ns | 0.021 | 0.035 | 0.104 | met |
+| drv_en_lx1, drv_en_overlap, drv_en_stop | drv_en.en_lx1_neg_margin_ns, en_overlap_ns, en_gls2_max_v | >= 0 ns, <= 0 ns, <= 0.1 V | 1.417, 0, 0.00023 | 1.096, 0, 0.00021 | 1.711, 0, 0.00024 | met (review R17; signoff sim drv_en at each corner, 2026-12-24, not yet in a CI run) |
 | drv_hs_off | drv_ontime.hs_off_margin_v | >= -0.1 V | -0.061 | -0.070 | -0.051 | met |
 | drv_current, drv_gate_charge | drv_ontime.i_drv_ua, qg_pc | <= 5 uA, <= 3 pC at tt | 3.514, 2.055 | - | - | met |
 | stress_ls2u, _ls2l, _ls1, _hs | drv_ontime.vds_max_* | <= 3.3 V | 1.397, 2.282, 1.712, 1.815 | 1.582, 2.155, 1.717, 1.831 | 1.215, 2.402, 1.699, 1.798 | met |

@@ -198,6 +198,35 @@ unless another run is named.
    (run length, review R13): fewer points there need a slower damper closing or fewer detector
    nodes.
 
+17. **EN falling inside an on-phase opened HS, LS1 and LS2 at once (review R17).** EN gated every
+   output (note 6), so an OV trip, a PG fall or PD inside an on-phase left the charged inductor
+   with no switch: it emptied through LS1's drain junction, LX1 below -0.3 V for 68 ns at 1.5 V
+   storage and 43 ns at 3.0 V (exploratory drv run, tt). First fix: EN off the outputs (LS2 from
+   an inverter, HS's pull-down a NAND of t1 and t3, LS1's NOR3 reading hs in EN's place) and
+   ON0 = (not CLK) and (EN or ON1), so that an on-phase held itself until CLK rose. It met with
+   CLK held low, but osc raises CLK as EN falls (CHG = NOR(OUT3, ENB)): with CLK low cut to
+   10 ns, HS and LS1 conducted together for 5.43 ns (signoff sim drv_en, tt). Cause (exploratory
+   rerun of that copy with the taps saved): a pulse under three units dies in the long-channel
+   line; t3 fell only to 0.64 V and t4 rose only to 0.31 V, so hs (NAND of t1 and t3) sat at
+   0.6-0.75 V and held HS on with its pull-up released, while LS1's NOR3, with ON4 never up, read
+   those levels as low and lifted GLS1 to 0.8 V. Fix: ON0 = ((not CLK) and EN) or (ON1 and not
+   ON4) in one OAI22 of CLK, not-EN, t1 and t4: once ON1 is up the on-phase holds itself until
+   ON4 is up, so any on-phase lasts at least four units (LS2 on 25 ns at 1.5 V storage, 7-10 ns at
+   3.0 V) and ends through the line in the usual order, LS2 off, HS off, LS1 on a unit later; LS1
+   then holds LX1 at VSS while the inductor empties through the ZCS and while switching is stopped.
+   EN falling within about 3 ns of CLK's fall (1.5 V storage) cancels the on-phase before HS or LS2
+   turn on: ON0 falls back before t1 has switched, and LS1 is off for about 4 ns. In a normal
+   cycle the OAI22 adds one swinging series node (the hold branch's, at CLK rise and at ON4's
+   fall); its lower series node stays at VSS and the CLK branch's at VSTOR. Bench drv_en (copies: EN 3, 5, 20, 100, 190 ns
+   into an on-phase at 1.5 V, 5 and 100 ns at 3.0 V, CLK held low or cut 3-5 ns after EN):
+   LX1 never below -0.3 V after EN's fall except in the 190 ns copy (0.90 / 0.99 / 1.06 ns at
+   tt / slow_cold / fast_hot, against a dead time of 3.78 / 3.75 / 4.07 ns), no HS/LS1 overlap,
+   LS2's gate at most 0.24 mV after the cut on-phase; rows drv_en_lx1 (margin 1.417 / 1.096 /
+   1.711 ns, the 3.0 V dead time), drv_en_overlap 0 ns, drv_en_stop met at the three corners
+   (signoff sim drv_en, 2026-12-24). drv_ontime at the three corners as before or better (same
+   day). Side effect: LS1 now stays on while EN is low, in power-down too, so the ZCS's off leakage
+   has a path to VSS through L and LS1.
+
 The dead times follow storage as inverter delays do (the units need no bias current).
 
 ## osc

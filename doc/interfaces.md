@@ -51,12 +51,13 @@ first-cut table of the architecture, the reason is given here and in doc/design-
 
 - On-time at the switches, the time HS and LS2 both conduct, equals CLK low within +-4 ns over
   VSTOR 1.5 to 3.0 V (a fixed offset common to both levels is allowed and books as duty).
-- ON0 = (not CLK) and EN runs down a line of four long-channel inverters; the taps alternate in
-  polarity (t1 = not ON1, t2 = ON2, t3 = not ON3, t4 = ON4), each unit d long:
-  - LS1 on = EN and not (ON0 or ON4): off at once on CLK fall, on 4d after CLK rise;
-  - HS pull-down = (ON1 or ON3) and EN: HS on d after CLK fall, off 3d after CLK rise; the
-    VRECT-side pull-up is released with ON0 and comes back as the pull-down lets go;
-  - LS2 on = ON2 and EN: on 2d after CLK fall, off 2d after CLK rise.
+- ON0 = ((not CLK) and EN) or (ON1 and not ON4) runs down a line of four long-channel inverters;
+  the taps alternate in polarity (t1 = not ON1, t2 = ON2, t3 = not ON3, t4 = ON4), each unit d long:
+  - LS1 on = not (ON0 or ON4 or HS pull-down): off at once on CLK fall, on 4d after CLK rise;
+  - HS pull-down = ON1 or ON3: HS on d after CLK fall, off 3d after CLK rise; the VRECT-side
+    pull-up is released with ON0 and comes back as the pull-down lets go;
+  - LS2 on = ON2: on 2d after CLK fall, off 2d after CLK rise.
+  No output reads EN: EN acts on ON0 alone.
   LS2 is the timing master (HS on before it and off after it). LS2 is two identical inverters from
   ON0, so each of its edges passes one rise and one fall of the same two stages: the on-time does
   not depend on d or on storage, only on how well the two edges match.
@@ -72,8 +73,14 @@ first-cut table of the architecture, the reason is given here and in doc/design-
   the piezo period; HS's gate charge comes from VRECT.
 - Cold start (VSTOR below an nmos threshold, VRECT up): the level shifter is forced to "pull-up
   on", so GHS = VRECT; LS1 and LS2 have no drive and stay off.
-- EN low: HS, LS1 and LS2 off; osc holds its capacitor at VL with CLK high, so that the first
-  on-phase after EN rises is whole.
+- EN only stops a new on-phase from starting (review R17). An on-phase that EN's fall cuts short
+  (CLK rises with it, from osc) at whatever instant holds itself from ON1 until ON4 is up, so it
+  lasts at least 4d (LS2 on 25 ns at 1.5 V, 7-10 ns at 3.0 V storage) and ends through the line in
+  the usual order: LS2 off, HS off, LS1 on a unit later. LS1 then holds LX1 at VSS while the
+  inductor empties through the ZCS, and stays on while EN is low; HS and LS2 stay off. EN falling
+  within about one unit of CLK's fall cancels the on-phase before HS and LS2 turn on (bench
+  drv_en, rows drv_en_lx1, drv_en_overlap, drv_en_stop). osc holds its capacitor at VL with CLK
+  high while EN is low, so that the first on-phase after EN rises is whole.
 - Damper (GDM high = closed): an end-of-discharge detector in drv (LX2 coupled through 54 fF to a
   node held at VSTOR, a pmos that trips once that node falls a threshold below VSTOR, a set-reset
   latch) closes it on LX2's first fall after LS2 turns off, whatever LX2's peak down to about
