@@ -217,15 +217,29 @@ unless another run is named.
    EN falling within about 3 ns of CLK's fall (1.5 V storage) cancels the on-phase before HS or LS2
    turn on: ON0 falls back before t1 has switched, and LS1 is off for about 4 ns. In a normal
    cycle the OAI22 adds one swinging series node (the hold branch's, at CLK rise and at ON4's
-   fall); its lower series node stays at VSS and the CLK branch's at VSTOR. Bench drv_en (copies: EN 3, 5, 20, 100, 190 ns
-   into an on-phase at 1.5 V, 5 and 100 ns at 3.0 V, CLK held low or cut 3-5 ns after EN):
+   fall); its lower series node stays at VSS and the CLK branch's at VSTOR. Bench drv_en
+   (copies: EN 3, 5, 20, 100, 190 ns into an on-phase at 1.5 V, 5 and 100 ns at 3.0 V, CLK held
+   low or cut 3-5 ns after EN):
    LX1 never below -0.3 V after EN's fall except in the 190 ns copy (0.90 / 0.99 / 1.06 ns at
    tt / slow_cold / fast_hot, against a dead time of 3.78 / 3.75 / 4.07 ns), no HS/LS1 overlap,
    LS2's gate at most 0.24 mV after the cut on-phase; rows drv_en_lx1 (margin 1.417 / 1.096 /
    1.711 ns, the 3.0 V dead time), drv_en_overlap 0 ns, drv_en_stop met at the three corners
    (signoff sim drv_en, 2026-12-24). drv_ontime at the three corners as before or better (same
-   day). Side effect: LS1 now stays on while EN is low, in power-down too, so the ZCS's off leakage
-   has a path to VSS through L and LS1.
+   day); drv_current 3.589 uA at tt against 3.514 uA. Side effect: LS1 now stays on while EN is
+   low, in power-down too, so the ZCS's off leakage has a path to VSS through L and LS1: pd_current
+   25.08 nA at fast_hot against 24.53 nA (signoff sim pdown). Whole circuit (signoff sim, same day,
+   tt / slow_cold): coldstart 92.21 / 96.65 us (91.93 / 96.25 before); wakeup 2.179 / 3.819 us
+   (2.162 / 3.762; at slow_cold the second pulse still counts, the first being 192.7 ns of a
+   steady 244.8 ns); ovp storage at most 3.169 / 3.146 V, storage - LX2 3.338 / 3.329 V (3.380 /
+   3.417 before, still over 3.3 V), VRECT - LX1 2.639 / 2.543 V (2.543 V at tt before: LX1 now
+   sits at VSS while VRECT floats up after the stop). In the ovp run at tt the stop came 0.11 us
+   after the last on-phase ended (exploratory rerun of that deck with its raw file written), so the
+   whole circuit did not show a cut-short on-phase there. Exploratory reruns of the coldstart deck
+   run straight through, with PD raised by a bench trigger 50 ns (tt) and 100 ns (slow_cold) after
+   LS2's gate rose in the third (tt) and second (slow_cold) cycle after PG (storage 1.45 / 1.42 V, VRECT 1.81 / 1.82 V): EN
+   fell, osc raised CLK 1.9 / 2.5 ns later, the on-phase ended with LS2 on 73 / 132 ns, LX1 stayed
+   above -0.022 / -0.176 V (the whole cycle before dipped to -0.53 / -0.99 V for 1.75 / 3.84 ns at
+   HS off), no HS/LS1 overlap, no LS2 pulse after, LS1 on to the end of the run.
 
 The dead times follow storage as inverter delays do (the units need no bias current).
 
