@@ -225,7 +225,15 @@ unless another run is named.
    LS2's gate at most 0.24 mV after the cut on-phase; rows drv_en_lx1 (margin 1.417 / 1.096 /
    1.711 ns, the 3.0 V dead time), drv_en_overlap 0 ns, drv_en_stop met at the three corners
    (signoff sim drv_en, 2026-12-24). drv_ontime at the three corners as before or better (same
-   day); drv_current 3.589 uA at tt against 3.514 uA. Side effect: LS1 now stays on while EN is
+   day); drv_current 3.589 uA at tt against 3.514 uA: hs now also drives LS1's NOR3 (a 15u pmos).
+   Tried, exploratory drv_ontime at tt: that pmos's gate at VSS instead of hs gives 3.510 uA, but
+   hs, lighter, turns HS off sooner and the HS-off to LS1-on gap at 1.5 V grows from 3.78 to
+   4.23 ns (3.75 ns before this change): about 1 uW more in LS1's drain junction at the piezo peak
+   (3.3 mA, 0.7 V) against 0.15 uW of gate charge; not kept. EN swept 3.0-6.0 ns after CLK's fall
+   (CLK cut 5 ns after EN, 1.5 V storage; exploratory, steps down to 5 ps at tt, 0.5 ns at
+   slow_cold and fast_hot): each case either cancelled the on-phase (VRECT - GHS at most 8 mV,
+   no LS2 pulse) or ran all four units (the change at 3.58-3.59 ns at tt, 3.5-4.0 ns at the
+   other two); no HS/LS1 overlap and LX1 never below -0.3 V in any. Side effect: LS1 now stays on while EN is
    low, in power-down too, so the ZCS's off leakage has a path to VSS through L and LS1: pd_current
    25.08 nA at fast_hot against 24.53 nA (signoff sim pdown). Whole circuit (signoff sim, same day,
    tt / slow_cold): coldstart 92.21 / 96.65 us (91.93 / 96.25 before); wakeup 2.179 / 3.819 us
