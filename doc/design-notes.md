@@ -211,10 +211,10 @@ unless another run is named.
    0.6-0.75 V and held HS on with its pull-up released, while LS1's NOR3, with ON4 never up, read
    those levels as low and lifted GLS1 to 0.8 V. Fix: ON0 = ((not CLK) and EN) or (ON1 and not
    ON4) in one OAI22 of CLK, not-EN, t1 and t4: once ON1 is up the on-phase holds itself until
-   ON4 is up, so any on-phase lasts at least four units (LS2 on 25 ns at 1.5 V storage, 7-10 ns at
-   3.0 V) and ends through the line in the usual order, LS2 off, HS off, LS1 on a unit later; LS1
+   ON4 is up, so any on-phase lasts at least four units (LS2 on 25.1-25.8 ns at 1.5 V storage with
+   CLK low cut to 10 ns; at 3.0 V four units are shorter than that, and LS2 is on 7.4-9.7 ns) and ends through the line in the usual order, LS2 off, HS off, LS1 on a unit later; LS1
    then holds LX1 at VSS while the inductor empties through the ZCS and while switching is stopped.
-   EN falling within about 3 ns of CLK's fall (1.5 V storage) cancels the on-phase before HS or LS2
+   EN falling within about 3.5 ns of CLK's fall (1.5 V storage) cancels the on-phase before HS or LS2
    turn on: ON0 falls back before t1 has switched, and LS1 is off for about 4 ns. In a normal
    cycle the OAI22 adds one swinging series node (the hold branch's, at CLK rise and at ON4's
    fall); its lower series node stays at VSS and the CLK branch's at VSTOR. Bench drv_en

@@ -75,7 +75,7 @@ first-cut table of the architecture, the reason is given here and in doc/design-
   on", so GHS = VRECT; LS1 and LS2 have no drive and stay off.
 - EN only stops a new on-phase from starting (review R17). An on-phase that EN's fall cuts short
   (CLK rises with it, from osc) at whatever instant holds itself from ON1 until ON4 is up, so it
-  lasts at least 4d (LS2 on 25 ns at 1.5 V, 7-10 ns at 3.0 V storage) and ends through the line in
+  lasts at least 4d (LS2 on about 25 ns at 1.5 V storage) and ends through the line in
   the usual order: LS2 off, HS off, LS1 on a unit later. LS1 then holds LX1 at VSS while the
   inductor empties through the ZCS, and stays on while EN is low; HS and LS2 stay off. EN falling
   within about one unit of CLK's fall cancels the on-phase before HS and LS2 turn on (bench
