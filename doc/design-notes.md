@@ -198,7 +198,57 @@ unless another run is named.
    (run length, review R13): fewer points there need a slower damper closing or fewer detector
    nodes.
 
-17. **R16 read by a bench of its own: met.** benches/drv_stress.sp (two copies, storage 1.5 and
+17. **EN falling inside an on-phase opened HS, LS1 and LS2 at once (review R17).** EN gated every
+   output (note 6), so an OV trip, a PG fall or PD inside an on-phase left the charged inductor
+   with no switch: it emptied through LS1's drain junction, LX1 below -0.3 V for 68 ns at 1.5 V
+   storage and 43 ns at 3.0 V (exploratory drv run, tt). First fix: EN off the outputs (LS2 from
+   an inverter, HS's pull-down a NAND of t1 and t3, LS1's NOR3 reading hs in EN's place) and
+   ON0 = (not CLK) and (EN or ON1), so that an on-phase held itself until CLK rose. It met with
+   CLK held low, but osc raises CLK as EN falls (CHG = NOR(OUT3, ENB)): with CLK low cut to
+   10 ns, HS and LS1 conducted together for 5.43 ns (signoff sim drv_en, tt). Cause (exploratory
+   rerun of that copy with the taps saved): a pulse under three units dies in the long-channel
+   line; t3 fell only to 0.64 V and t4 rose only to 0.31 V, so hs (NAND of t1 and t3) sat at
+   0.6-0.75 V and held HS on with its pull-up released, while LS1's NOR3, with ON4 never up, read
+   those levels as low and lifted GLS1 to 0.8 V. Fix: ON0 = ((not CLK) and EN) or (ON1 and not
+   ON4) in one OAI22 of CLK, not-EN, t1 and t4: once ON1 is up the on-phase holds itself until
+   ON4 is up, so any on-phase lasts at least four units (LS2 on 25.1-25.8 ns at 1.5 V storage with
+   CLK low cut to 10 ns; at 3.0 V four units are shorter than that, and LS2 is on 7.4-9.7 ns) and ends through the line in the usual order, LS2 off, HS off, LS1 on a unit later; LS1
+   then holds LX1 at VSS while the inductor empties through the ZCS and while switching is stopped.
+   EN falling within about 3.5 ns of CLK's fall (1.5 V storage) cancels the on-phase before HS or LS2
+   turn on: ON0 falls back before t1 has switched, and LS1 is off for about 4 ns. In a normal
+   cycle the OAI22 adds one swinging series node (the hold branch's, at CLK rise and at ON4's
+   fall); its lower series node stays at VSS and the CLK branch's at VSTOR. Bench drv_en
+   (copies: EN 3, 5, 20, 100, 190 ns into an on-phase at 1.5 V, 5 and 100 ns at 3.0 V, CLK held
+   low or cut 3-5 ns after EN):
+   LX1 never below -0.3 V after EN's fall except in the 190 ns copy (0.90 / 0.99 / 1.06 ns at
+   tt / slow_cold / fast_hot, against a dead time of 3.78 / 3.75 / 4.07 ns), no HS/LS1 overlap,
+   LS2's gate at most 0.24 mV after the cut on-phase; rows drv_en_lx1 (margin 1.417 / 1.096 /
+   1.711 ns, the 3.0 V dead time), drv_en_overlap 0 ns, drv_en_stop met at the three corners
+   (signoff sim drv_en, 2026-12-24). drv_ontime at the three corners as before or better (same
+   day); drv_current 3.589 uA at tt against 3.514 uA: hs now also drives LS1's NOR3 (a 15u pmos).
+   Tried, exploratory drv_ontime at tt: that pmos's gate at VSS instead of hs gives 3.510 uA, but
+   hs, lighter, turns HS off sooner and the HS-off to LS1-on gap at 1.5 V grows from 3.78 to
+   4.23 ns (3.75 ns before this change): about 1 uW more in LS1's drain junction at the piezo peak
+   (3.3 mA, 0.7 V) against 0.15 uW of gate charge; not kept. EN swept 3.0-6.0 ns after CLK's fall
+   (CLK cut 5 ns after EN, 1.5 V storage; exploratory, steps down to 5 ps at tt, 0.5 ns at
+   slow_cold and fast_hot): each case either cancelled the on-phase (VRECT - GHS at most 8 mV,
+   no LS2 pulse) or ran all four units (the change at 3.58-3.59 ns at tt, 3.5-4.0 ns at the
+   other two); no HS/LS1 overlap and LX1 never below -0.3 V in any. Side effect: LS1 now stays on while EN is
+   low, in power-down too, so the ZCS's off leakage has a path to VSS through L and LS1: pd_current
+   25.08 nA at fast_hot against 24.53 nA (signoff sim pdown). Whole circuit (signoff sim, same day,
+   tt / slow_cold): coldstart 92.21 / 96.65 us (91.93 / 96.25 before); wakeup 2.179 / 3.819 us
+   (2.162 / 3.762; at slow_cold the second pulse still counts, the first being 192.7 ns of a
+   steady 244.8 ns); ovp storage at most 3.169 / 3.146 V, storage - LX2 3.338 / 3.329 V (3.380 /
+   3.417 before, still over 3.3 V), VRECT - LX1 2.639 / 2.543 V (2.543 V at tt before: LX1 now
+   sits at VSS while VRECT floats up after the stop). In the ovp run at tt the stop came 0.11 us
+   after the last on-phase ended (exploratory rerun of that deck with its raw file written), so the
+   whole circuit did not show a cut-short on-phase there. Exploratory reruns of the coldstart deck
+   run straight through, with PD raised by a bench trigger 50 ns (tt) and 100 ns (slow_cold) after
+   LS2's gate rose in the third (tt) and second (slow_cold) cycle after PG (storage 1.45 / 1.42 V, VRECT 1.81 / 1.82 V): EN
+   fell, osc raised CLK 1.9 / 2.5 ns later, the on-phase ended with LS2 on 73 / 132 ns, LX1 stayed
+   above -0.022 / -0.176 V (the whole cycle before dipped to -0.53 / -0.99 V for 1.75 / 3.84 ns at
+   HS off), no HS/LS1 overlap, no LS2 pulse after, LS1 on to the end of the run.
+18. **R16 read by a bench of its own: met.** benches/drv_stress.sp (two copies, storage 1.5 and
    3.0 V, VRECT held stiff at 2.41 V, steady switching) reads every device's three terminal pairs:
    HS 2.80 / 2.84 / 2.80 V, LS1 3.04 / 3.03 / 3.04 V, LS2 and the ZCS 3.17 / 3.19 / 3.15 V, the
    damper 3.15 / 3.17 / 3.14 V at tt / slow_cold / fast_hot; LX1 no lower than -0.44 V at 1.5 V
