@@ -2,6 +2,10 @@
 
 SHELL := /bin/bash
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+# Blocks drawn by layout/core.py, each with its configuration signoff/NAME.toml of kind analog
+DRAWN := rect
 BENCH ?= harvest
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -16,7 +20,7 @@ CROSSING_SUPPLY_CORNERS := ss_cold_3v0,ff_hot_1v5
 # Rows on these benches whose limit the specification takes at tt alone (signoff/parts/rows.toml)
 CROSSING_TT_ROWS := osc_current drv_current drv_gate_charge rect_loss pgood_current bias_current
 
-.PHONY: harvest sim test test-scripts signoff sweeps crossings clean
+.PHONY: harvest sim test test-scripts signoff layout sweeps crossings clean
 
 # Run the main bench at typical
 harvest:
@@ -36,8 +40,22 @@ test:
 test-scripts:
 	@mkdir -p build; set -o pipefail; tclsh tests/test_measure.tcl | tee build/test-scripts.log
 
-# Judge each configuration; the verdict is the last line of each log
-signoff:
+# Draw the core from the kit's PCells into build/gds/{cell}.gds, extract each drawn block (Magic, through
+# signoff) and make its netlist of whole multi-finger devices, build/extracted/{cell}_whole.spice
+layout:
+	@mkdir -p build/gds build/extracted
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+	@for c in $(DRAWN); do \
+	  $(SIGNOFF) extract signoff/$$c.toml $$c -D whole= --out build/signoff/$$c-extract && \
+	  python3 layout/whole.py build/extracted/$$c.spice build/extracted/$${c}_whole.spice || exit 1; \
+	done
+
+# The picture of the drawn rectifier in doc/
+doc/rect.png: layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py -rd png=$@
+
+# Judge each configuration (the drawn blocks' need the layout); the verdict is the last line of each log
+signoff: layout
 	@mkdir -p build; rm -f build/signoff-*.log; rc=0; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); echo "== signoff run $$c"; \

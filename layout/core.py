@@ -1,0 +1,220 @@
+# unaided-press core layout: the kit's PCells placed by hand, straight wires, one top cell a block.
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py [-rd png=FILE]
+# Writes build/gds/{cell}.gds for each block drawn; with png, a picture of rect as well.
+# Coordinates in um, snapped to 5 nm. Sizes are those of cells/{cell}.spice (LVS compares them).
+import os
+import pya
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+
+L = {n: ly.layer(*ld) for n, ld in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "M2text": (10, 25)}.items()}
+
+
+def snap(v):
+    return round(v * 200) / 200.0
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, pitch):
+    """An array of square cuts (Cont, Via1, Via2) centred in a box."""
+    nx = max(1, int((x2 - x1 - size) / pitch) + 1)
+    ny = max(1, int((y2 - y1 - size) / pitch) + 1)
+    x0 = (x1 + x2 - (nx - 1) * pitch - size) / 2
+    y0 = (y1 + y2 - (ny - 1) * pitch - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
+            box(cell, layer, x, y, x + size, y + size)
+
+
+TAPCUTS = {}                          # tap contacts placed, by 1 um grid square
+
+
+def tapcut(cell, x, y):
+    """One 0.16 um tap contact at (x, y), unless it would come nearer than 0.25 um to one already
+    placed where rails cross (overlapping cuts merge into a contact bar, CntB.a)."""
+    key = (int(x // 1), int(y // 1))
+    for i in (-1, 0, 1):
+        for j in (-1, 0, 1):
+            for (u, v) in TAPCUTS.get((key[0] + i, key[1] + j), ()):
+                if abs(u - x) < 0.41 and abs(v - y) < 0.41:
+                    return
+    TAPCUTS.setdefault(key, []).append((x, y))
+    box(cell, "Cont", x, y, x + 0.16, y + 0.16)
+
+
+def rail(cell, x1, y1, x2, y2, ptap=True):
+    """Tap rail of Activ, Cont and Metal1, 0.5 um wide; pSD 0.03 past it for a p-tie (an n-tie is
+    n+ by default; its NWell is drawn by the caller). One row of contacts at 0.4 um pitch (LU.d: no
+    tap Activ more than 6 um past a contact)."""
+    box(cell, "Activ", x1, y1, x2, y2)
+    box(cell, "Metal1", x1, y1, x2, y2)
+    if ptap:
+        box(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    if x2 - x1 >= y2 - y1:
+        n = int((x2 - x1 - 0.36) / 0.4) + 1
+        for i in range(n):
+            tapcut(cell, snap(x1 + 0.17 + i * 0.4), snap((y1 + y2) / 2 - 0.08))
+    else:
+        n = int((y2 - y1 - 0.36) / 0.4) + 1
+        for i in range(n):
+            tapcut(cell, snap((x1 + x2) / 2 - 0.08), snap(y1 + 0.17 + i * 0.4))
+
+
+def ring(cell, x1, y1, x2, y2, w=0.5, ptap=True):
+    """Tap ring, w wide, outer edge on the box."""
+    for (a, b, c, d) in [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]:
+        rail(cell, a, b, c, d, ptap)
+
+
+def via12(cell, x1, y1, x2, y2, to3=True):
+    """Metal1 to Metal2 (and Metal3) over a box: Via1 and Via2 arrays at 0.5 um pitch (0.19 cuts,
+    0.31 apart: V1.b1 and Vn.b1 ask 0.29 in an array)."""
+    box(cell, "Metal2", x1, y1, x2, y2)
+    cuts(cell, "Via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05, 0.19, 0.5)
+    if to3:
+        cuts(cell, "Via2", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05, 0.19, 0.5)
+
+
+class Row:
+    """One multi-finger PCell, finger width 10 um, with its wiring in the top cell: Metal2 bus for
+    the drain strips (odd) in the lower half, for the source strips (even, the PCell's first) in the
+    upper half; Via1 on each strip under its own bus only; a GatPoly strap over the gate ends at the
+    top, contacted to a Metal1 strap."""
+    FW = 10.0                     # finger width, um
+    D_BUS = (0.5, 4.5)            # Metal2 bus, drain strips
+    S_BUS = (5.5, 9.5)            # Metal2 bus, source strips
+    G_M1 = (10.25, 10.55)         # Metal1 gate strap (0.25 um above the strips' ends, M1.b 0.18)
+
+    def __init__(self, top, kind, w, l, ng, x0, y0, s, d, g):
+        self.pitch = {"nmosHV": 0.83, "pmosHV": 0.78}[kind]
+        self.l, self.ng, self.x0, self.y0 = l, ng, x0, y0
+        self.net = {"s": s, "d": d, "g": g}
+        pc = ly.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": ng})
+        top.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans(pya.DVector(x0, y0))))
+        self.width = self.pitch * ng + 0.3          # Activ, x0 .. x0 + width
+        # strips: Metal1 0.16 wide at x0 + 0.07 + k pitch; widened to 0.29 under the vias
+        for k in range(ng + 1):
+            cx = x0 + 0.15 + k * self.pitch
+            lo, hi = self.S_BUS if k % 2 == 0 else self.D_BUS
+            box(top, "Metal1", cx - 0.145, y0 + lo, cx + 0.145, y0 + hi)
+            cuts(top, "Via1", cx - 0.095, y0 + lo + 0.05, cx + 0.095, y0 + hi - 0.05, 0.19, 0.5)
+        for lo, hi in (self.S_BUS, self.D_BUS):
+            box(top, "Metal2", x0 - 0.2, y0 + lo, x0 + self.width + 0.2, y0 + hi)
+        # gate strap: GatPoly 0.4 tall 0.18 above Activ (Gat.d 0.07), Cont 0.32 from Activ (Cnt.e 0.14)
+        gx1, gx2 = x0 + 0.34, x0 + 0.34 + (ng - 1) * self.pitch + l
+        box(top, "GatPoly", gx1, y0 + 10.18, gx2, y0 + 10.58)
+        cuts(top, "Cont", gx1 + 0.07, y0 + 10.32, gx2 - 0.07, y0 + 10.48, 0.16, 0.4)
+        box(top, "Metal1", gx1, y0 + self.G_M1[0], gx2, y0 + self.G_M1[1])
+        self.gx = (gx1, gx2)
+
+    def tap(self, top, net, x1, x2):
+        """Join this row's Metal2 of net to a Metal3 spine over x1..x2."""
+        for part, (lo, hi) in (("s", self.S_BUS), ("d", self.D_BUS)):
+            if self.net[part] == net:
+                box(top, "Metal2", x1, self.y0 + lo, x2, self.y0 + hi)
+                cuts(top, "Via2", x1 + 0.1, self.y0 + lo + 0.1, x2 - 0.1, self.y0 + hi - 0.1, 0.19, 0.5)
+        if self.net["g"] == net:
+            via12(top, max(x1, self.gx[0]), self.y0 + self.G_M1[0], min(x2, self.gx[1]), self.y0 + self.G_M1[1])
+
+
+def label(top, net, x, y):
+    top.shapes(L["M2text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+
+def rect():
+    """Gate cross-coupled rectifier (cells/rect.spice). Rows, bottom to top: MN1, MN2 in a p-tie
+    ladder; MP1a, MP2a, MP2b, MP1b (each PMOS as two 1000 um halves, common centroid) in an n-tie
+    ladder on VRECT inside one NWell; a p-tie ring round the whole. Metal3 spines, 8 um wide, run
+    up the block: PZP on the left, VSS / VRECT in the middle, PZN on the right (mirror images)."""
+    top = ly.create_cell("rect")
+    WP = 0.78 * 100 + 0.3           # PMOS half row, Activ width (78.3 um)
+    WN = 0.83 * 80 + 0.3            # NMOS row (66.7 um)
+    dxn = snap((WP - WN) / 2)       # NMOS rows centred under the PMOS rows
+    P = 12.5                        # row pitch: tap rail 1.0 um below Activ, 0.42 um above the gate strap
+    rows = []
+    # NMOS: w=800u l=0.45u ng=80 each (13 Ohm at Vgs 1.0 V slow_cold); S = VSS
+    rows.append(Row(top, "nmosHV", 800, 0.45, 80, dxn, 0.0, "VSS", "PZP", "PZN"))        # MN1
+    rows.append(Row(top, "nmosHV", 800, 0.45, 80, dxn, P, "VSS", "PZN", "PZP"))          # MN2
+    # PMOS: w=2000u l=0.4u ng=200 each, drawn as two 1000u ng=100 halves in parallel; S = VRECT
+    yp = 27.2                       # NWell 1.0 um above the NMOS ladder's top rail
+    for k, (d, g) in enumerate([("PZP", "PZN"), ("PZN", "PZP"), ("PZN", "PZP"), ("PZP", "PZN")]):
+        rows.append(Row(top, "pmosHV", 1000, 0.4, 100, 0.0, yp + k * P, "VRECT", d, g))
+    # p-tie ladder of the NMOS rows, and the ring round the whole block (VSS)
+    xo1, xo2 = -3.62, WP + 3.62
+    for k in range(3):
+        rail(top, xo1, k * P - 1.5, xo2, k * P - 1.0)
+    ytop = yp + 3 * P + 11.5 + 0.62 + 1.0 + 0.5
+    ring(top, xo1, -1.5, xo2, ytop)
+    # n-tie ladder of the PMOS rows (VRECT) and their NWell, 0.62 um past the n-ties
+    xi1, xi2 = -1.5, WP + 1.5
+    for k in range(5):
+        rail(top, xi1, yp + k * P - 1.5, xi2, yp + k * P - 1.0, ptap=False)
+    for x in (xi1, xi2 - 0.5):
+        rail(top, x, yp - 1.5, x + 0.5, yp + 3 * P + 11.5, ptap=False)
+    box(top, "NWell", xi1 - 0.62, yp - 1.5 - 0.62, xi2 + 0.62, yp + 3 * P + 11.5 + 0.62)
+    # Metal3 spines and their vias
+    spines = {"PZP": (4.0, 12.0), "PZN": (WP - 12.0, WP - 4.0), "S": (WP / 2 - 4.0, WP / 2 + 4.0)}
+    ybot, yvr = -1.5, yp - 1.5
+    box(top, "Metal3", spines["PZP"][0], ybot, spines["PZP"][1], yp + 3 * P + 11.5)
+    box(top, "Metal3", spines["PZN"][0], ybot, spines["PZN"][1], yp + 3 * P + 11.5)
+    box(top, "Metal3", spines["S"][0], ybot, spines["S"][1], 2 * P - 1.0)                # VSS
+    box(top, "Metal3", spines["S"][0], yvr, spines["S"][1], yp + 3 * P + 11.5)           # VRECT
+    for r in rows:
+        for net in ("PZP", "PZN"):
+            r.tap(top, net, *spines[net])
+        r.tap(top, "VSS" if r.net["s"] == "VSS" else "VRECT", *spines["S"])
+    sx1, sx2 = spines["S"]
+    for k in range(3):                       # p-tie rails to VSS
+        via12(top, sx1, k * P - 1.5, sx2, k * P - 1.0)
+    for k in range(5):                       # n-tie rails to VRECT
+        via12(top, sx1, yp + k * P - 1.5, sx2, yp + k * P - 1.0)
+    # ports: text on Metal2 in the top cell
+    label(top, "VSS", WP / 2, 7.5)
+    label(top, "PZP", WP / 2, 2.5)
+    label(top, "PZN", WP / 2, P + 2.5)
+    label(top, "VRECT", WP / 2, yp + 7.5)
+    return top
+
+
+def write(cell):
+    os.makedirs("build/gds", exist_ok=True)
+    opt = pya.SaveLayoutOptions()
+    opt.select_all_cells = False
+    opt.add_cell(cell.cell_index())
+    ly.write("build/gds/%s.gds" % cell.name, opt)
+    b = cell.dbbox()
+    print("%s: %.2f x %.2f um = %.0f um2" % (cell.name, b.width(), b.height(), b.width() * b.height()))
+
+
+def picture(cell, path):
+    """KLayout's own rendering with the kit's layer colours; cuts, markers and texts hidden."""
+    view = pya.LayoutView()
+    idx = view.create_layout(True)
+    view.cellview(idx).layout().assign(ly)
+    view.cellview(idx).cell_name = cell.name
+    view.load_layer_props(os.environ["KLAYOUT_PATH"] + "/tech/sg13g2.lyp")
+    shown = {(1, 0), (5, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0)}
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        lp.visible = (lp.source_layer, lp.source_datatype) in shown
+        it.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 520, 480)
+
+
+r = rect()
+write(r)
+png = globals().get("png")
+if png:
+    picture(r, png)

@@ -31,8 +31,9 @@ cells/ holds one subcircuit a file, and cells/harvester.spice joins them.
 
 ## Results
 
-Every figure below is **schematic**: no block is drawn or extracted yet, and the real-number model
-is not built, so no figure is at the model level. The figures come from the CI run of 2026-12-24
+Every figure below is **schematic**: of the core only rect is drawn (below, Layout), the whole
+circuit still simulates the schematic with its wire-load estimates, and the real-number model is
+not built, so no figure is at the model level. The figures come from the CI run of 2026-12-24
 (`.ci/run` on a clean clone of commit b44678b: `signoff run signoff/harvester.toml`, whole), which
 gave the same values as the `signoff sim` runs of each bench made before it the same day; "-" marks
 a corner that the row does not take. Misses stand on signoff/pending.
@@ -166,12 +167,21 @@ signoff's spec check 5,338 s, SIGNOFF OPEN; the planted fault caught), against C
 120 min and the 30 min aim. The whole sign-off, rin_20's 24 samples and rin_span included, runs in
 CI; nothing is left to a longer target but the sweeps.
 
+## Layout
+
+rect is drawn (layout/core.py; picture doc/rect.png): 85.6 x 79.9 um, 6,838 um2 (signoff's
+rect.area_um2). `signoff run signoff/rect.toml` (2026-12-24, 18 s): DRC zero, LVS match, extraction
+done (1,154 fF of wiring), rect_loss 14.76 uW at tt on the extracted netlist against 20 uW (14.78 uW
+on the schematic), SIGNOFF PASS. pstage and drv are not drawn (signoff/pending, layout).
+
 ## Commands
 
     make harvest    # the main bench (harvest) at the typical corner, on transistors (about 15 min)
     make test       # the scripts' tests, then `signoff run` on each configuration in signoff/ (90 min in the CI run of 2026-12-24)
 
-`make sim BENCH=name CORNER=slow_cold` runs any bench of signoff/harvester.toml at one corner, and
+`make layout` draws the drawn blocks (layout/core.py in KLayout, from the kit's PCells) into
+build/gds/ and writes their extracted netlists into build/extracted/; `make signoff` and so
+`make test` build it first. `make sim BENCH=name CORNER=slow_cold` runs any bench of signoff/harvester.toml at one corner, and
 `make sweeps` runs the sweeps that are too long for CI, and `make crossings` the block benches at
 the crossings of the specification's ranges (about 5 min).
 
@@ -193,6 +203,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on sign
   the planted fault in tests/faults/.
 - signoff/: the sign-off configuration (harvester.toml), its benches and rows (parts/), the locked
   limits (an equal copy) and the pending list. sweeps/: the sweeps and the crossings outside CI.
+- layout/: core.py, the KLayout script that places the kit's PCells of the drawn blocks (rect so
+  far) with their guard rings and wires; whole.py, which joins Magic's per-finger devices of the
+  extraction back into whole multi-finger devices for simulation.
 - doc/: the blocks' interfaces (interfaces.md), the design notes (design-notes.md) and the design
   review (design_review.rst: the findings R1-R24 with the run, figure and status of each, and the
   second review's cases).

@@ -676,3 +676,41 @@ locked rows judging the figures; the figures are in the README.
   -1.5 %: nearly the whole shift is VREF's, which the wcs rppd lowers. Not changed: OV resume keeps
   25 mV. Device mismatch was sampled at tt only; with mismatch at ff_hot_wcs (or at slow_cold,
   3.043 V in the same run) OV resume could fall below 3.0 V; not run.
+
+## Layout
+
+layout/core.py places the kit's KLayout PCells (SG13_dev nmosHV, pmosHV) and draws the taps and
+wires by hand; `make layout` writes build/gds/{cell}.gds and the extracted netlists. Drawn: rect.
+
+rect (doc/rect.png; 85.6 x 79.9 um, 6,838 um2). Every finger is 10 um wide, as in cells/rect.spice.
+MN1 and MN2 (800 um, 80 fingers each) are one row each in a ladder of p-ties; MP1 and MP2
+(2000 um, 200 fingers each) are drawn as two 1000 um halves in parallel, in four rows MP1, MP2, MP2,
+MP1 (common centroid along the stack) in a ladder of n-ties on VRECT in one NWell; a p-tie ring on
+VSS goes round the whole. Each row carries its drain and source strips up to two Metal2 buses
+(4 um wide) and its gate fingers to a poly strap with a Metal1 strap above the row; three Metal3
+spines 8 um wide (PZP left, VSS below and VRECT above in the middle, PZN right, mirror images) take
+every row's buses and gate strap by via arrays. Current: the kit's process specification gives DC
+limits of 1 mA/um on Metal1 (0.36 mA for a 0.16-0.36 um line), 2 mA/um on Metal2 and Metal3, and
+0.3 mA a contact, 0.4 mA a via; the 3.5 mA peak, taken as if it were DC, uses 44 % of a 4 um Metal2
+bus (each PMOS half carries half of it), 22 % of a spine, about 7 % of each via array at a spine,
+and under 0.1 mA per 0.16 um strip (40-50 strips a device).
+
+Sign-off: `signoff run signoff/rect.toml`, 2026-12-24, SIGNOFF PASS in 18 s: DRC zero, LVS match,
+1,154 fF of extracted wiring, rect_loss 14.76 uW at tt on the extracted netlist (14.78 uW on the
+schematic, `signoff sim signoff/harvester.toml rect --corner tt`, the same day).
+
+1. **DRC: contact bars where tap rails cross.** The first draw (2026-12-24) failed CntB.a, CntB.a1,
+   CntB.b2, Cnt.b and M1.c1 at the corners of the tap rings and where the n-tie rungs meet the
+   ladder's sides: each rail had its own row of contacts, and two overlapping contacts read as one
+   non-square contact, a contact bar. Fix: each tap contact is placed only where no other lies
+   within 0.41 um.
+2. **DRC: Via1 past the Metal1 gate strap (V1.c1).** The gate's via array spanned the whole width
+   of its Metal3 spine, and near the end of an NMOS row it ran past the end of the gate strap. Fix:
+   the array is clipped to the strap. LVS had passed, since the other vias joined the gate.
+3. **The extracted rectifier stopped the bench (Timestep too small, 44 us of 150 us, after
+   13 minutes).** Magic's extraction is flat with one device per finger: 560 PSP instances in
+   each of the bench's two rectifiers. Fix: layout/whole.py joins the fingers of each device back
+   into one multi-finger device with Magic's summed junction areas and perimeters (pre_layout=0,
+   which the kit's model takes as the whole device's) and keeps every wire capacitance;
+   signoff/rect.toml simulates that netlist (`extracted`), which signoff matches against the
+   schematic and checks for Magic's capacitance. The bench then runs in 17 s.
