@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 # Blocks drawn by layout/core.py, each with its configuration signoff/NAME.toml of kind analog
-DRAWN := rect
+DRAWN := rect pstage
 BENCH ?= harvest
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -20,7 +20,7 @@ CROSSING_SUPPLY_CORNERS := ss_cold_3v0,ff_hot_1v5
 # Rows on these benches whose limit the specification takes at tt alone (signoff/parts/rows.toml)
 CROSSING_TT_ROWS := osc_current drv_current drv_gate_charge rect_loss pgood_current bias_current
 
-.PHONY: harvest sim test test-scripts signoff layout sweeps crossings clean
+.PHONY: harvest sim test test-scripts signoff layout pictures sweeps crossings clean
 
 # Run the main bench at typical
 harvest:
@@ -50,9 +50,9 @@ layout:
 	  python3 layout/whole.py build/extracted/$$c.spice build/extracted/$${c}_whole.spice || exit 1; \
 	done
 
-# The picture of the drawn rectifier in doc/
-doc/rect.png: layout/core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py -rd png=$@
+# The pictures of the drawn blocks in doc/ (committed)
+pictures:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py -rd png=doc
 
 # Judge each configuration (the drawn blocks' need the layout); the verdict is the last line of each log
 signoff: layout

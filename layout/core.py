@@ -1,6 +1,6 @@
 # unaided-press core layout: the kit's PCells placed by hand, straight wires, one top cell a block.
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py [-rd png=FILE]
-# Writes build/gds/{cell}.gds for each block drawn; with png, a picture of rect as well.
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py [-rd png=doc]
+# Writes build/gds/{cell}.gds for each block drawn (rect, pstage); with png, {cell}.png there too.
 # Coordinates in um, snapped to 5 nm. Sizes are those of cells/{cell}.spice (LVS compares them).
 import os
 import pya
@@ -35,19 +35,19 @@ def cuts(cell, layer, x1, y1, x2, y2, size, pitch):
             box(cell, layer, x, y, x + size, y + size)
 
 
-TAPCUTS = {}                          # tap contacts placed, by 1 um grid square
+TAPCUTS = {}                          # tap contacts placed, by cell and 1 um grid square
 
 
 def tapcut(cell, x, y):
     """One 0.16 um tap contact at (x, y), unless it would come nearer than 0.25 um to one already
     placed where rails cross (overlapping cuts merge into a contact bar, CntB.a)."""
-    key = (int(x // 1), int(y // 1))
+    c, kx, ky = cell.cell_index(), int(x // 1), int(y // 1)
     for i in (-1, 0, 1):
         for j in (-1, 0, 1):
-            for (u, v) in TAPCUTS.get((key[0] + i, key[1] + j), ()):
+            for (u, v) in TAPCUTS.get((c, kx + i, ky + j), ()):
                 if abs(u - x) < 0.41 and abs(v - y) < 0.41:
                     return
-    TAPCUTS.setdefault(key, []).append((x, y))
+    TAPCUTS.setdefault((c, kx, ky), []).append((x, y))
     box(cell, "Cont", x, y, x + 0.16, y + 0.16)
 
 
@@ -116,13 +116,13 @@ class Row:
         box(top, "Metal1", gx1, y0 + self.G_M1[0], gx2, y0 + self.G_M1[1])
         self.gx = (gx1, gx2)
 
-    def tap(self, top, net, x1, x2):
-        """Join this row's Metal2 of net to a Metal3 spine over x1..x2."""
+    def tap(self, top, net, x1, x2, y1=-1e9, y2=1e9):
+        """Join this row's Metal2 of net to a Metal3 spine over x1..x2 (and y1..y2)."""
         for part, (lo, hi) in (("s", self.S_BUS), ("d", self.D_BUS)):
-            if self.net[part] == net:
+            if self.net[part] == net and y1 <= self.y0 + lo and self.y0 + hi <= y2:
                 box(top, "Metal2", x1, self.y0 + lo, x2, self.y0 + hi)
                 cuts(top, "Via2", x1 + 0.1, self.y0 + lo + 0.1, x2 - 0.1, self.y0 + hi - 0.1, 0.19, 0.5)
-        if self.net["g"] == net:
+        if self.net["g"] == net and y1 <= self.y0 + self.G_M1[0] and self.y0 + self.G_M1[1] <= y2:
             via12(top, max(x1, self.gx[0]), self.y0 + self.G_M1[0], min(x2, self.gx[1]), self.y0 + self.G_M1[1])
 
 
@@ -185,6 +185,98 @@ def rect():
     return top
 
 
+def spine(top, net, x1, x2, y1, y2, rows):
+    """A Metal3 spine of net over x1..x2, y1..y2, joined to every row that it crosses."""
+    box(top, "Metal3", x1, y1, x2, y2)
+    for r in rows:
+        if r.x0 < x2 and x1 < r.x0 + r.width:
+            r.tap(top, net, x1, x2, y1, y2)
+
+
+def gate_pad(top, r, x1, x2, net):
+    """A Metal2 pad on a row's gate strap over x1..x2, labelled as a port."""
+    via12(top, x1, r.y0 + r.G_M1[0], x2, r.y0 + r.G_M1[1], to3=False)
+    label(top, net, (x1 + x2) / 2, r.y0 + (r.G_M1[0] + r.G_M1[1]) / 2)
+
+
+def pstage():
+    """Power stage (cells/pstage.spice). Bottom to top: a p-tie ladder on VSS with DML, the damper
+    resistor RDM, LS1 and LS2L in its first row and DMU and LS2U in its second (each cascode above
+    its switch); ZCS as two 500 um halves in an n-tie ladder on VSTOR in its own NWell; a p-tie
+    rail; HS as two 600 um halves in an n-tie ladder on VRECT in its own NWell; a p-tie ring round
+    the whole. Metal3 spines join the rows; the gates driven from drv end on labelled Metal2 pads."""
+    top = ly.create_cell("pstage")
+    P = 12.5
+    nrows = []
+    DML = Row(top, "nmosHV", 40, 0.45, 4, 1.0, 0.0, "DMR", "DMB", "GDM")       # switched damper device
+    LS1 = Row(top, "nmosHV", 180, 0.45, 18, 14.0, 0.0, "VSS", "LX1", "GLS1")  # free-wheel switch
+    LS2L = Row(top, "nmosHV", 300, 0.45, 30, 34.0, 0.0, "VSS", "LS2M", "GLS2")  # charge switch, lower
+    DMU = Row(top, "nmosHV", 40, 0.45, 4, 1.0, P, "DMB", "LX2", "VSTOR")      # damper cascode
+    LS2U = Row(top, "nmosHV", 400, 0.45, 40, 26.0, P, "LS2M", "LX2", "VSTOR")  # charge switch, upper
+    nrows = [DML, LS1, LS2L, DMU, LS2U]
+    # damper resistor rppd 2u x 1.3u between DML's source (DMR, top contact) and LX1 (bottom)
+    rx, ry = 6.5, 4.0
+    rpc = ly.create_cell("rppd", "SG13_dev", {"w": "2u", "l": "1.3u"})
+    top.insert(pya.DCellInstArray(rpc.cell_index(), pya.DTrans(pya.DVector(rx, ry))))
+    box(top, "Metal2", DML.x0 - 0.2, ry + 1.38, rx + 2.0, DML.y0 + 9.5)       # DMR
+    cuts(top, "Via1", rx + 0.1, ry + 1.43, rx + 1.9, ry + 1.73, 0.19, 0.5)
+    box(top, "Metal2", rx, ry - 0.5, LS1.x0, ry + 0.5)                        # LX1 to LS1's drain bus
+    cuts(top, "Via1", rx + 0.1, ry - 0.43, rx + 1.9, ry - 0.13, 0.19, 0.5)
+    # same-row joins: LS1 and LS2L sources (VSS), DMU and LS2U drains (LX2) on Metal2; their
+    # cascode gates (VSTOR) on Metal1
+    box(top, "Metal2", LS1.x0 + LS1.width, 5.5, LS2L.x0, 9.5)
+    box(top, "Metal2", DMU.x0 + DMU.width, P + 0.5, LS2U.x0, P + 4.5)
+    box(top, "Metal1", DMU.gx[1], P + Row.G_M1[0], LS2U.gx[0], P + Row.G_M1[1])
+    # ZCS: diode-connected, gate and well on VSTOR, 1000 um as two halves
+    yz = 27.2
+    zrows = [Row(top, "pmosHV", 500, 0.4, 50, 20.0, yz + k * P, "LX2", "VSTOR", "VSTOR") for k in range(2)]
+    # HS: 1200 um as two halves, well on VRECT
+    yh = yz + 2 * P - 1.5 + 0.62 + 1.0 + 0.5 + 1.0 + 0.62 + 1.5
+    hrows = [Row(top, "pmosHV", 600, 0.4, 60, 12.0, yh + k * P, "VRECT", "LX1", "GHS") for k in range(2)]
+    rows = nrows + zrows + hrows
+    # taps
+    xo1, xo2 = -0.5, 63.12
+    for k in range(3):
+        rail(top, xo1, k * P - 1.5, xo2, k * P - 1.0)
+    yrail = yz + 2 * P - 1.0 + 0.62 + 1.0
+    rail(top, xo1, yrail, xo2, yrail + 0.5)                                     # between the wells
+    ytop = yh + 2 * P - 1.0 + 0.62 + 1.0 + 0.5
+    ring(top, xo1, -1.5, xo2, ytop)
+    xi1, xi2 = 10.5, 61.0
+    for y0 in (yz, yh):
+        for k in range(3):
+            rail(top, xi1, y0 + k * P - 1.5, xi2, y0 + k * P - 1.0, ptap=False)
+        for x in (xi1, xi2 - 0.5):
+            rail(top, x, y0 - 1.5, x + 0.5, y0 + 2 * P - 1.0, ptap=False)
+        box(top, "NWell", xi1 - 0.62, y0 - 1.5 - 0.62, xi2 + 0.62, y0 + 2 * P - 1.0 + 0.62)
+    # spines (Metal3): x range, y range; 4-6 um for the nets of the 3.5 mA peaks
+    zt, ht = yz + 2 * P - 1.0, yh + 2 * P - 1.0
+    spine(top, "DMB", 2.0, 3.6, 0.5, P + 9.5, rows)
+    spine(top, "LX1", 16.0, 20.0, 0.5, ht, rows)
+    spine(top, "VSS", 22.0, 26.0, -1.5, 2 * P - 1.0, rows)
+    spine(top, "LX2", 28.0, 32.0, P + 0.5, zt, rows)
+    spine(top, "VSTOR", 36.0, 42.0, P, zt, rows)
+    spine(top, "VRECT", 44.0, 50.0, yh - 1.5, ht, rows)
+    spine(top, "LS2M", 51.0, 55.0, 0.5, P + 9.5, rows)
+    spine(top, "GHS", 56.0, 58.0, yh, ht, rows)
+    for k in range(3):                       # p-tie rails to VSS
+        via12(top, 22.0, k * P - 1.5, 26.0, k * P - 1.0)
+    for k in range(3):                       # n-tie rails to VSTOR and VRECT
+        via12(top, 36.0, yz + k * P - 1.5, 42.0, yz + k * P - 1.0)
+        via12(top, 44.0, yh + k * P - 1.5, 50.0, yh + k * P - 1.0)
+    # ports
+    gate_pad(top, LS1, 26.5, 28.5, "GLS1")
+    gate_pad(top, LS2L, 40.0, 43.0, "GLS2")
+    gate_pad(top, DML, DML.gx[0], DML.gx[1], "GDM")
+    label(top, "GHS", 57.0, yh + 10.4)
+    label(top, "VSS", 20.0, 7.5)
+    label(top, "LX1", 21.0, 2.5)
+    label(top, "LX2", 45.0, P + 2.5)
+    label(top, "VSTOR", 45.0, yz + 2.5)
+    label(top, "VRECT", 40.0, yh + 7.5)
+    return top
+
+
 def write(cell):
     os.makedirs("build/gds", exist_ok=True)
     opt = pya.SaveLayoutOptions()
@@ -210,11 +302,12 @@ def picture(cell, path):
         it.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 520, 480)
+    b = cell.dbbox()
+    view.save_image(path, 480, int(480 * b.height() / b.width()))
 
 
-r = rect()
-write(r)
-png = globals().get("png")
-if png:
-    picture(r, png)
+png = globals().get("png")             # -rd png=FOLDER: a picture of each block there, {cell}.png
+for cell in (rect(), pstage()):
+    write(cell)
+    if png:
+        picture(cell, os.path.join(png, cell.name + ".png"))

@@ -31,7 +31,7 @@ cells/ holds one subcircuit a file, and cells/harvester.spice joins them.
 
 ## Results
 
-Every figure below is **schematic**: of the core only rect is drawn (below, Layout), the whole
+Every figure below is **schematic**: of the core rect and pstage are drawn (below, Layout), the whole
 circuit still simulates the schematic with its wire-load estimates, and the real-number model is
 not built, so no figure is at the model level. The figures come from the CI run of 2026-12-24
 (`.ci/run` on a clean clone of commit b44678b: `signoff run signoff/harvester.toml`, whole), which
@@ -169,10 +169,15 @@ CI; nothing is left to a longer target but the sweeps.
 
 ## Layout
 
-rect is drawn (layout/core.py; picture doc/rect.png): 85.6 x 79.9 um, 6,838 um2 (signoff's
-rect.area_um2). `signoff run signoff/rect.toml` (2026-12-24, 18 s): DRC zero, LVS match, extraction
-done (1,154 fF of wiring), rect_loss 14.76 uW at tt on the extracted netlist against 20 uW (14.78 uW
-on the schematic), SIGNOFF PASS. pstage and drv are not drawn (signoff/pending, layout).
+Drawn from the kit's PCells by layout/core.py, each with its configuration of kind analog
+(`signoff run` of each, 2026-12-24, SIGNOFF PASS: DRC zero, LVS match, extraction done):
+
+| block | size (um) | area (um2) | wiring (fF) | row on the extracted netlist, tt |
+|---|---|---|---|---|
+| rect (doc/rect.png) | 85.6 x 79.9 | 6,838 | 1,154 | rect_loss 14.76 uW (at most 20; schematic 14.78) |
+| pstage (doc/pstage.png) | 63.7 x 83.6 | 5,325 | 588 | ls1_ohm 17.42, ls2_ohm 18.24 Ohm (at most 20; schematic the same) |
+
+drv is not drawn (signoff/pending, layout); the core's 0.05 mm2 budget has 37,800 um2 left for it.
 
 ## Commands
 
@@ -203,8 +208,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on sign
   the planted fault in tests/faults/.
 - signoff/: the sign-off configuration (harvester.toml), its benches and rows (parts/), the locked
   limits (an equal copy) and the pending list. sweeps/: the sweeps and the crossings outside CI.
-- layout/: core.py, the KLayout script that places the kit's PCells of the drawn blocks (rect so
-  far) with their guard rings and wires; whole.py, which joins Magic's per-finger devices of the
+- layout/: core.py, the KLayout script that places the kit's PCells of the drawn blocks (rect and
+  pstage) with their guard rings and wires; whole.py, which joins Magic's per-finger devices of the
   extraction back into whole multi-finger devices for simulation.
 - doc/: the blocks' interfaces (interfaces.md), the design notes (design-notes.md) and the design
   review (design_review.rst: the findings R1-R24 with the run, figure and status of each, and the

@@ -714,3 +714,26 @@ schematic, `signoff sim signoff/harvester.toml rect --corner tt`, the same day).
    which the kit's model takes as the whole device's) and keeps every wire capacitance;
    signoff/rect.toml simulates that netlist (`extracted`), which signoff matches against the
    schematic and checks for Magic's capacitance. The bench then runs in 17 s.
+
+pstage (doc/pstage.png; 63.7 x 83.6 um, 5,325 um2). Fingers 10 um wide, sizes as in
+cells/pstage.spice. Bottom to top: a p-tie ladder on VSS holding DML, the damper's rppd (2u x 1.3u,
+the kit's PCell), LS1 and LS2L in its first row and DMU and LS2U, each cascode above its switch, in
+its second; ZCS as two 500 um halves in an n-tie ladder on VSTOR in its own NWell (its guard ring,
+review R9); a p-tie rail between the two wells; HS as two 600 um halves in an n-tie ladder on VRECT
+in its own NWell; a p-tie ring round the whole. Metal3 spines join the rows: LX1, LX2, VSS and LS2M
+4 um wide, VSTOR and VRECT 6 um (8-12 mA at 2 mA/um against the 3.5 mA peak), DMB and GHS narrower;
+the row's buses are 4 um Metal2 as in rect. Same-row joins (LS1 and LS2L sources, DMU and LS2U drains)
+are 4 um Metal2, the two cascode gates one Metal1 strap. GLS1, GLS2 and GDM end on labelled Metal2
+pads on their gate straps, where drv will join them. The damper's rppd carries the ring's current,
+about 0.7 mA at most, on 1 um Metal2 (2 mA).
+
+Sign-off: `signoff run signoff/pstage.toml`, 2026-12-24, SIGNOFF PASS in 6 s: DRC zero and LVS
+match at the first full run (after the fix below), 588 fF of extracted wiring, bench pstage (new:
+benches/pstage.sp, storage and gate drive 1.5 V, 3.5 mA into LX1 and LX2) at tt on the extracted
+netlist: LS1 17.42 Ohm, LS2 pair 18.24 Ohm against 20 Ohm. These equal the schematic's
+(`signoff sim signoff/pstage.toml pstage --schematic`, the same day): the bench reads a settled
+current, and the extraction is of capacitance only, so the rows do not yet see the wiring.
+
+4. **DRC: n-ties and p-ties with no contacts in pstage (LU.d, LU.d1).** The tap contacts of pstage
+   were dropped wherever rect had one at the same place: the record of placed contacts was one for
+   the whole script. Fix: one record a cell.
