@@ -54,9 +54,11 @@ layout:
 pictures:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py -rd png=doc
 
-# Judge each configuration (the drawn blocks' need the layout); the verdict is the last line of each log
-signoff: layout
+# Judge each configuration; the verdict is the last line of each log. The drawn blocks' configurations
+# need the layout, built first; should it fail, they fail and the others are still judged.
+signoff:
 	@mkdir -p build; rm -f build/signoff-*.log; rc=0; \
+	$(MAKE) --no-print-directory layout || rc=1; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff-$$n.log; \

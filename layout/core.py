@@ -2,6 +2,11 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py [-rd png=doc]
 # Writes build/gds/{cell}.gds for each block drawn (rect, pstage); with png, {cell}.png there too.
 # Coordinates in um, snapped to 5 nm. Sizes are those of cells/{cell}.spice (LVS compares them).
+# Current: the 3.5 mA inductor peak, taken as DC against the kit's process specification (Metal1
+# 1 mA/um, 0.36 mA below 0.36 um; Metal2 and Metal3 2 mA/um; 0.3 mA a contact, 0.4 mA a via):
+# 4 um Metal2 buses (8 mA), 4-8 um Metal3 spines (8-16 mA), 64 or more Via2 (4 x 4 um at 0.5 um
+# pitch) where a bus joins its spine, 8 Via1 on each strip; the most loaded strips, LS1's (9 drain
+# strips), carry 0.39 mA each, of which at most 0.21 mA runs along the 0.16 um Metal1 (0.36 mA).
 import os
 import pya
 
@@ -207,7 +212,6 @@ def pstage():
     the whole. Metal3 spines join the rows; the gates driven from drv end on labelled Metal2 pads."""
     top = ly.create_cell("pstage")
     P = 12.5
-    nrows = []
     DML = Row(top, "nmosHV", 40, 0.45, 4, 1.0, 0.0, "DMR", "DMB", "GDM")       # switched damper device
     LS1 = Row(top, "nmosHV", 180, 0.45, 18, 14.0, 0.0, "VSS", "LX1", "GLS1")  # free-wheel switch
     LS2L = Row(top, "nmosHV", 300, 0.45, 30, 34.0, 0.0, "VSS", "LS2M", "GLS2")  # charge switch, lower
@@ -231,6 +235,7 @@ def pstage():
     yz = 27.2
     zrows = [Row(top, "pmosHV", 500, 0.4, 50, 20.0, yz + k * P, "LX2", "VSTOR", "VSTOR") for k in range(2)]
     # HS: 1200 um as two halves, well on VRECT
+    # n-tie rail, NWell 0.62, 1.0 gap, p-tie rail 0.5, 1.0 gap, NWell 0.62, n-tie rail
     yh = yz + 2 * P - 1.5 + 0.62 + 1.0 + 0.5 + 1.0 + 0.62 + 1.5
     hrows = [Row(top, "pmosHV", 600, 0.4, 60, 12.0, yh + k * P, "VRECT", "LX1", "GHS") for k in range(2)]
     rows = nrows + zrows + hrows

@@ -725,7 +725,9 @@ in its own NWell; a p-tie ring round the whole. Metal3 spines join the rows: LX1
 the row's buses are 4 um Metal2 as in rect. Same-row joins (LS1 and LS2L sources, DMU and LS2U drains)
 are 4 um Metal2, the two cascode gates one Metal1 strap. GLS1, GLS2 and GDM end on labelled Metal2
 pads on their gate straps, where drv will join them. The damper's rppd carries the ring's current,
-about 0.7 mA at most, on 1 um Metal2 (2 mA).
+about 0.7 mA at most, on 1 um Metal2 (2 mA). The most loaded finger strips are LS1's: 3.5 mA over
+9 drain strips, 0.39 mA each, of which at most 0.21 mA runs along the 0.16 um Metal1 outside its
+bus (0.36 mA allowed); 8 Via1 a strip carry 3.2 mA.
 
 Sign-off: `signoff run signoff/pstage.toml`, 2026-12-24, SIGNOFF PASS in 6 s: DRC zero and LVS
 match at the first full run (after the fix below), 588 fF of extracted wiring, bench pstage (new:
