@@ -2,6 +2,10 @@
 
 SHELL := /bin/bash
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+# Blocks drawn by layout/core.py, each with its configuration signoff/NAME.toml of kind analog
+DRAWN := rect pstage
 BENCH ?= harvest
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -16,7 +20,7 @@ CROSSING_SUPPLY_CORNERS := ss_cold_3v0,ff_hot_1v5
 # Rows on these benches whose limit the specification takes at tt alone (signoff/parts/rows.toml)
 CROSSING_TT_ROWS := osc_current drv_current drv_gate_charge rect_loss pgood_current bias_current
 
-.PHONY: harvest sim test test-scripts signoff sweeps crossings clean
+.PHONY: harvest sim test test-scripts signoff layout pictures sweeps crossings clean
 
 # Run the main bench at typical
 harvest:
@@ -36,9 +40,25 @@ test:
 test-scripts:
 	@mkdir -p build; set -o pipefail; tclsh tests/test_measure.tcl | tee build/test-scripts.log
 
-# Judge each configuration; the verdict is the last line of each log
+# Draw the core from the kit's PCells into build/gds/{cell}.gds, extract each drawn block (Magic, through
+# signoff) and make its netlist of whole multi-finger devices, build/extracted/{cell}_whole.spice
+layout:
+	@mkdir -p build/gds build/extracted
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+	@for c in $(DRAWN); do \
+	  $(SIGNOFF) extract signoff/$$c.toml $$c -D whole= --out build/signoff/$$c-extract && \
+	  python3 layout/whole.py build/extracted/$$c.spice build/extracted/$${c}_whole.spice || exit 1; \
+	done
+
+# The pictures of the drawn blocks in doc/ (committed)
+pictures:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py -rd png=doc
+
+# Judge each configuration; the verdict is the last line of each log. The drawn blocks' configurations
+# need the layout, built first; should it fail, they fail and the others are still judged.
 signoff:
 	@mkdir -p build; rm -f build/signoff-*.log; rc=0; \
+	$(MAKE) --no-print-directory layout || rc=1; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff-$$n.log; \

@@ -735,3 +735,66 @@ locked rows judging the figures; the figures are in the README.
   -1.5 %: nearly the whole shift is VREF's, which the wcs rppd lowers. Not changed: OV resume keeps
   25 mV. Device mismatch was sampled at tt only; with mismatch at ff_hot_wcs (or at slow_cold,
   3.043 V in the same run) OV resume could fall below 3.0 V; not run.
+
+## Layout
+
+layout/core.py places the kit's KLayout PCells (SG13_dev nmosHV, pmosHV) and draws the taps and
+wires by hand; `make layout` writes build/gds/{cell}.gds and the extracted netlists. Drawn: rect.
+
+rect (doc/rect.png; 85.6 x 79.9 um, 6,838 um2). Every finger is 10 um wide, as in cells/rect.spice.
+MN1 and MN2 (800 um, 80 fingers each) are one row each in a ladder of p-ties; MP1 and MP2
+(2000 um, 200 fingers each) are drawn as two 1000 um halves in parallel, in four rows MP1, MP2, MP2,
+MP1 (common centroid along the stack) in a ladder of n-ties on VRECT in one NWell; a p-tie ring on
+VSS goes round the whole. Each row carries its drain and source strips up to two Metal2 buses
+(4 um wide) and its gate fingers to a poly strap with a Metal1 strap above the row; three Metal3
+spines 8 um wide (PZP left, VSS below and VRECT above in the middle, PZN right, mirror images) take
+every row's buses and gate strap by via arrays. Current: the kit's process specification gives DC
+limits of 1 mA/um on Metal1 (0.36 mA for a 0.16-0.36 um line), 2 mA/um on Metal2 and Metal3, and
+0.3 mA a contact, 0.4 mA a via; the 3.5 mA peak, taken as if it were DC, uses 44 % of a 4 um Metal2
+bus (each PMOS half carries half of it), 22 % of a spine, about 7 % of each via array at a spine,
+and under 0.1 mA per 0.16 um strip (40-50 strips a device).
+
+Sign-off: `signoff run signoff/rect.toml`, 2026-12-24, SIGNOFF PASS in 18 s: DRC zero, LVS match,
+1,154 fF of extracted wiring, rect_loss 14.76 uW at tt on the extracted netlist (14.78 uW on the
+schematic, `signoff sim signoff/harvester.toml rect --corner tt`, the same day).
+
+1. **DRC: contact bars where tap rails cross.** The first draw (2026-12-24) failed CntB.a, CntB.a1,
+   CntB.b2, Cnt.b and M1.c1 at the corners of the tap rings and where the n-tie rungs meet the
+   ladder's sides: each rail had its own row of contacts, and two overlapping contacts read as one
+   non-square contact, a contact bar. Fix: each tap contact is placed only where no other lies
+   within 0.41 um.
+2. **DRC: Via1 past the Metal1 gate strap (V1.c1).** The gate's via array spanned the whole width
+   of its Metal3 spine, and near the end of an NMOS row it ran past the end of the gate strap. Fix:
+   the array is clipped to the strap. LVS had passed, since the other vias joined the gate.
+3. **The extracted rectifier stopped the bench (Timestep too small, 44 us of 150 us, after
+   13 minutes).** Magic's extraction is flat with one device per finger: 560 PSP instances in
+   each of the bench's two rectifiers. Fix: layout/whole.py joins the fingers of each device back
+   into one multi-finger device with Magic's summed junction areas and perimeters (pre_layout=0,
+   which the kit's model takes as the whole device's) and keeps every wire capacitance;
+   signoff/rect.toml simulates that netlist (`extracted`), which signoff matches against the
+   schematic and checks for Magic's capacitance. The bench then runs in 17 s.
+
+pstage (doc/pstage.png; 63.7 x 83.6 um, 5,325 um2). Fingers 10 um wide, sizes as in
+cells/pstage.spice. Bottom to top: a p-tie ladder on VSS holding DML, the damper's rppd (2u x 1.3u,
+the kit's PCell), LS1 and LS2L in its first row and DMU and LS2U, each cascode above its switch, in
+its second; ZCS as two 500 um halves in an n-tie ladder on VSTOR in its own NWell (its guard ring,
+review R9); a p-tie rail between the two wells; HS as two 600 um halves in an n-tie ladder on VRECT
+in its own NWell; a p-tie ring round the whole. Metal3 spines join the rows: LX1, LX2, VSS and LS2M
+4 um wide, VSTOR and VRECT 6 um (8-12 mA at 2 mA/um against the 3.5 mA peak), DMB and GHS narrower;
+the row's buses are 4 um Metal2 as in rect. Same-row joins (LS1 and LS2L sources, DMU and LS2U drains)
+are 4 um Metal2, the two cascode gates one Metal1 strap. GLS1, GLS2 and GDM end on labelled Metal2
+pads on their gate straps, where drv will join them. The damper's rppd carries the ring's current,
+about 0.7 mA at most, on 1 um Metal2 (2 mA). The most loaded finger strips are LS1's: 3.5 mA over
+9 drain strips, 0.39 mA each, of which at most 0.21 mA runs along the 0.16 um Metal1 outside its
+bus (0.36 mA allowed); 8 Via1 a strip carry 3.2 mA.
+
+Sign-off: `signoff run signoff/pstage.toml`, 2026-12-24, SIGNOFF PASS in 6 s: DRC zero and LVS
+match at the first full run (after the fix below), 588 fF of extracted wiring, bench pstage (new:
+benches/pstage.sp, storage and gate drive 1.5 V, 3.5 mA into LX1 and LX2) at tt on the extracted
+netlist: LS1 17.42 Ohm, LS2 pair 18.24 Ohm against 20 Ohm. These equal the schematic's
+(`signoff sim signoff/pstage.toml pstage --schematic`, the same day): the bench reads a settled
+current, and the extraction is of capacitance only, so the rows do not yet see the wiring.
+
+4. **DRC: n-ties and p-ties with no contacts in pstage (LU.d, LU.d1).** The tap contacts of pstage
+   were dropped wherever rect had one at the same place: the record of placed contacts was one for
+   the whole script. Fix: one record a cell.
