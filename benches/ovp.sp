@@ -28,6 +28,7 @@ Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
 .control
 set num_threads=1
 save v(vstor) v(xdut.xcore.ov) v(lx1) v(lx2) v(pzp) v(pzn) v(xdut.xcore.vrect) v(xdut.xcore.ghs) v(xdut.xcore.gls1) v(xdut.xcore.gls2) v(xdut.xcore.vhi)
+save v(xdut.xcore.gdm) v(xdut.xcore.xps.ls2m) v(xdut.xcore.xps.dmb) v(xdut.xcore.xps.dmr)
 stop when v(xdut.xcore.ov) > 1.5 when v(vstor) > 3.0
 tran 5n 300u 0 10n uic
 if time[length(time)-1] < 299.9e-6
@@ -54,5 +55,66 @@ meas tran vmax_lx1_v max v(lx1)
 let d_ghs = v(xdut.xcore.vhi) - v(xdut.xcore.ghs)
 meas tran vmax_hs_gate_v max d_ghs
 meas tran vmax_vrect_v max vrect
+* Per pair of terminals (gate-source, gate-drain, drain-source; design review R24), largest over the
+* run: LS1 (drain LX1, gate GLS1, source VSS), LS2 (upper: drain LX2, gate storage, source LS2M;
+* lower: gate GLS2, source VSS), the damper (cascode: drain LX2, gate storage, source DMB; switch:
+* gate GDM, source DMR)
+let gls1 = v(xdut.xcore.gls1)
+let gls2 = v(xdut.xcore.gls2)
+let gdm = v(xdut.xcore.gdm)
+let ls2m = v(xdut.xcore.xps.ls2m)
+let dmb = v(xdut.xcore.xps.dmb)
+let dmr = v(xdut.xcore.xps.dmr)
+let p_ls1 = abs(gls1)
+let q_ls1 = abs(v(lx1) - gls1)
+let r_ls1 = abs(v(lx1))
+meas tran m_ls1a max p_ls1
+meas tran m_ls1b max q_ls1
+meas tran m_ls1c max r_ls1
+let pl = vector(3)
+let pl[0] = m_ls1a
+let pl[1] = m_ls1b
+let pl[2] = m_ls1c
+let vpair_ls1_v = vecmax(pl)
+let p_ls2 = abs(v(vstor) - ls2m)
+let q_ls2 = abs(v(lx2) - v(vstor))
+let r_ls2 = abs(v(lx2) - ls2m)
+let s_ls2 = abs(gls2)
+let t_ls2 = abs(ls2m - gls2)
+let u_ls2 = abs(ls2m)
+meas tran m_ls2a max p_ls2
+meas tran m_ls2b max q_ls2
+meas tran m_ls2c max r_ls2
+meas tran m_ls2d max s_ls2
+meas tran m_ls2e max t_ls2
+meas tran m_ls2f max u_ls2
+let pm = vector(6)
+let pm[0] = m_ls2a
+let pm[1] = m_ls2b
+let pm[2] = m_ls2c
+let pm[3] = m_ls2d
+let pm[4] = m_ls2e
+let pm[5] = m_ls2f
+let vpair_ls2_v = vecmax(pm)
+let p_dm = abs(v(vstor) - dmb)
+let q_dm = abs(v(lx2) - dmb)
+let r_dm = abs(gdm - dmr)
+let s_dm = abs(gdm - dmb)
+let t_dm = abs(dmb - dmr)
+meas tran m_dma max p_dm
+meas tran m_dmb max q_dm
+meas tran m_dmc max r_dm
+meas tran m_dmd max s_dm
+meas tran m_dme max t_dm
+let pd = vector(5)
+let pd[0] = m_dma
+let pd[1] = m_dmb
+let pd[2] = m_dmc
+let pd[3] = m_dmd
+let pd[4] = m_dme
+let vpair_damper_v = vecmax(pd)
+echo "vpair_ls1_v = $&vpair_ls1_v"
+echo "vpair_ls2_v = $&vpair_ls2_v"
+echo "vpair_damper_v = $&vpair_damper_v"
 .endc
 .end

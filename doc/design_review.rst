@@ -97,9 +97,9 @@ the figures of the latest CI run; where a row here says "see the README", its fi
      - met
    * - R17
      - EN falling mid on-phase opens every switch at once.
-     - exploratory drv runs
-     - LX1 below -0.3 V for 68 ns at 1.5 V and 43 ns at 3.0 V, tt
-     - open (review-R17)
+     - drv_en at every corner (rows drv_en_lx1, drv_en_overlap, drv_en_stop)
+     - LX1 below -0.3 V after EN's fall at most 0.90 / 0.99 / 1.06 ns against a dead time of 3.78 / 3.75 / 4.07 ns; no HS/LS1 overlap (signoff sim drv_en, 2026-12-24); 68 ns at 1.5 V, tt, before
+     - met: an on-phase that EN cuts short ends through the delay line (doc/design-notes.md, drv 17)
    * - R18
      - The first gate pulse after PD release is short.
      - wakeup at every corner
