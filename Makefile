@@ -13,7 +13,7 @@ SWEEP_BENCHES := harvest30_1v5 harvest30_3v0
 # The crossings (sweeps/crossings.toml): every block bench at the passive crossings; at the supply
 # crossings only the benches that take storage from {vdd}, with wakeup (design review R11), since the
 # others hold storage themselves and there give the decks of slow_cold and fast_hot
-CROSSING_PASSIVE_BENCHES := osc pgood rect dpath pdpin ref_start drv_ontime
+CROSSING_PASSIVE_BENCHES := osc pgood rect dpath pdpin ref_start drv_ontime drv_en drv_stress
 CROSSING_PASSIVE_CORNERS := ss_cold_bcs,ff_hot_wcs
 CROSSING_SUPPLY_BENCHES := dpath pdpin ref_start wakeup
 CROSSING_SUPPLY_CORNERS := ss_cold_3v0,ff_hot_1v5

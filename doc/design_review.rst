@@ -93,7 +93,7 @@ the figures of the latest CI run; where a row here says "see the README", its fi
    * - R16
      - HS over 3.3 V at storage 1.5 V, VRECT 2.41 V, slow_cold.
      - drv_stress at every corner (rows stress_vr_hs, _ls1, _ls2, _zcs, _damper)
-     - HS 2.80 / 2.84 / 2.80 V, LS1 3.04 / 3.03 / 3.04 V (signoff sim drv_stress, 2026-12-24); 3.40 V on an earlier driver
+     - HS 2.80 / 2.86 / 2.83 V, LS1 3.04 / 3.03 / 3.04 V (signoff sim drv_stress, 2026-12-24); 3.40 V on an earlier driver
      - met
    * - R17
      - EN falling mid on-phase opens every switch at once.

@@ -103,13 +103,13 @@ The project's own rows (design review findings and block budgets; unlocked):
 Sweeps outside CI (`make sweeps`, sweeps/sweeps.toml: harvest30 at storage 1.5 and 3.0 V at every
 corner) were not run on these cells.
 
-Crossings outside CI (`make crossings`, sweeps/crossings.toml; run of 2026-12-24 on these cells, with
-the KLU solver then in the options, 4 min 55 s with two ngspice runs at a time). The locked corners put slow and cold at the bottom of the storage range and
+Crossings outside CI (`make crossings`, sweeps/crossings.toml; run of 2026-12-24 on these cells, two
+ngspice runs at a time beside other work). The locked corners put slow and cold at the bottom of the storage range and
 fast and hot at the top, each with its own passives; the crossings are the other ends: ss_cold_3v0
 (ss, -40 C, 3.0 V, rppd and cmim wcs), ff_hot_1v5 (ff, 85 C, 1.5 V, bcs), and passives against
 transistors, ss_cold_bcs (slow_cold's ss, -40 C, 1.5 V with rppd and cmim bcs) and ff_hot_wcs
 (fast_hot's ff, 85 C, 3.0 V with wcs); hbt goes with the MOS corner. Every block bench (osc, pgood,
-rect, dpath, pdpin, ref_start, drv_ontime) ran at the two passive crossings. At ss_cold_3v0 and
+rect, dpath, pdpin, ref_start, drv_ontime, drv_en, drv_stress) ran at the two passive crossings. At ss_cold_3v0 and
 ff_hot_1v5 only the benches that take storage from {vdd} ran (dpath, pdpin, ref_start, and wakeup for
 design review R11): osc, pgood, rect and drv_ontime hold or ramp storage themselves, so their decks
 there are those of slow_cold and fast_hot, which the CI run above judges. Every row that binds at
@@ -117,17 +117,19 @@ these corners was met:
 
 | row | limit | ss_cold_3v0 | ff_hot_1v5 | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| wake | <= 5 us | 2.638 | 2.235 | - | - |
+| wake | <= 5 us | 2.638 | 2.234 | - | - |
 | ref_start | >= 0.1 uA | 0.149 | 0.265 | 0.181 | 0.218 |
 | dpath_drop, dpath_cut_leak | <= 0.8 V, <= 10 nA | 0.733, 2.5e-05 | 0.461, 1.292 | 0.739, 2.4e-05 | 0.448, 1.292 |
 | pd_open, pd_pulldown | <= 0.2 V, <= 20 nA | 2.3e-05, 0.00019 | 7.4e-05, 0.719 | 5.6e-05, -8e-06 | 3.4e-05, 0.719 |
 | osc_duty20_1v5, _2v0, _3v0 | 19.6-20.4 % | - | - | 20.08, 20.04, 19.97 | 20.20, 20.19, 20.16 |
 | osc_duty30_1v5, _2v0, _3v0 | 29.4-30.6 % | - | - | 30.14, 30.01, 29.98 | 30.31, 30.20, 30.23 |
 | osc_f20, osc_f30 | 0.8-1.25 MHz | - | - | 1.214, 1.232 | 0.836, 0.842 |
-| drv_ontime, drv_hs_off | <= 4 ns, >= -0.1 V | - | - | 0.036, -0.071 | 0.105, -0.051 |
-| stress_ls2u, _ls2l, _ls1, _hs | <= 3.3 V | - | - | 1.581, 2.155, 1.718, 1.828 | 1.215, 2.403, 1.698, 1.801 |
-| stress_zcs (= _ls2u_gd, _dmu), stress_dml, stress_xpd | <= 3.3 V | - | - | 3.164, 3.145, 1.069 | 3.171, 3.149, 0.794 |
-| drv_lx2_min, drv_lx2_ring_weak, drv_damper_open | >= -0.3 V, >= -0.3 V, >= 0 ns | - | - | -0.162, -0.086, 1.36 ns | -0.166, -0.112, 1.81 ns |
+| drv_ontime, drv_hs_off | <= 4 ns, >= -0.1 V | - | - | 0.003, -0.070 | 0.035, -0.049 |
+| drv_en_lx1, drv_en_overlap | >= 0 ns, <= 0 ns | - | - | 1.095, 0 | 1.710, 0 |
+| stress_vr_hs, _ls1, _ls2, _damper | <= 3.3 V | - | - | 2.852, 3.032, 3.166, 3.164 | 2.828, 3.042, 3.172, 3.150 |
+| stress_ls2u, _ls2l, _ls1, _hs | <= 3.3 V | - | - | 1.581, 2.155, 1.718, 1.821 | 1.215, 2.402, 1.697, 1.794 |
+| stress_zcs (= _ls2u_gd, _dmu), stress_dml, stress_xpd | <= 3.3 V | - | - | 3.164, 3.145, 1.069 | 3.171, 3.149, 0.793 |
+| drv_lx2_min, drv_lx2_ring_weak, drv_damper_open | >= -0.3 V, >= -0.3 V, >= 0 ns | - | - | -0.160, -0.085, 1.62 ns | -0.166, -0.112, 2.14 ns |
 | pg_rise, pg_fall, pg_hyst | 1.30-1.42 V, >= 1.15 V, >= 0.15 V | - | - | 1.373, 1.196, 0.177 | 1.350, 1.179, 0.171 |
 | ov_stop, ov_resume | 3.05-3.25 V, >= 3.0 V | - | - | 3.167, 3.082 | 3.117, 3.025 |
 | pg_early | <= 0.2 V | - | - | 0.0032 | 0.0023 |
@@ -138,7 +140,7 @@ these cells, same day: slow_cold 3.043 and 1.181 V; the table above holds the pg
 four pgood levels sit 1.4-1.5 % below fast_hot's, as VREF does (0.8168 against 0.8284 V, `signoff
 sim` ref_start at fast_hot, same day): the wcs rppd lowers VREF. And osc_f30 at ss_cold_bcs reads
 1.232 MHz against 1.25 (1.233 at fast_hot). At ff_hot_1v5 the first gate pulse after
-PD release counts (154 ns, 92 % of the steady 166 ns). `--corner` also puts the crossings on the block
+PD release counts. `--corner` also puts the crossings on the block
 budgets that the specification takes at tt alone; their figures there are printed, not binding:
 bias_current 1.005 uA at ff_hot_1v5 (over its 1 uA; 1.027 uA at fast_hot, which the row does not
 take either), osc_current 3.32 / 4.06 uA, drv_current 3.23 / 3.91 uA, drv_gate_charge 1.94 /

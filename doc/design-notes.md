@@ -250,9 +250,10 @@ unless another run is named.
    HS off), no HS/LS1 overlap, no LS2 pulse after, LS1 on to the end of the run.
 18. **R16 read by a bench of its own: met.** benches/drv_stress.sp (two copies, storage 1.5 and
    3.0 V, VRECT held stiff at 2.41 V, steady switching) reads every device's three terminal pairs:
-   HS 2.80 / 2.84 / 2.80 V, LS1 3.04 / 3.03 / 3.04 V, LS2 and the ZCS 3.17 / 3.19 / 3.15 V, the
-   damper 3.15 / 3.17 / 3.14 V at tt / slow_cold / fast_hot; LX1 no lower than -0.44 V at 1.5 V
-   storage (`signoff sim ... drv_stress` at each corner, 2026-12-24). The 3.40 V of note 10 was a
+   HS 2.80 / 2.86 / 2.83 V, LS1 3.04 / 3.03 / 3.04 V, LS2 and the ZCS 3.17 / 3.19 / 3.15 V, the
+   damper 3.15 / 3.17 / 3.14 V at tt / slow_cold / fast_hot, on the driver of note 17 (`signoff
+   sim ... drv_stress` at each corner, 2026-12-24; the driver before it: HS 2.80 / 2.84 / 2.80 V,
+   LX1 no lower than -0.44 V at 1.5 V storage). The 3.40 V of note 10 was a
    copy of drv_ontime on the driver of that note; with the later driver (the damper and its
    detector, fewer transitions an edge) the gap from HS off to LS1 on no longer lets LX1 fall past
    -0.44 V. With VRECT fed through 50 Ohm and 1 nF, as in drv_ontime, HS read 2.74 V at slow_cold.
