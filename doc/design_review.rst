@@ -128,8 +128,8 @@ the figures of the latest CI run; where a row here says "see the README", its fi
    * - R23
      - Shortened benches can pass a broken converter.
      - coldstart ends 50 mV past PG's storage level; harvest starts the piezo at its crest; both against their long versions
-     - harvest 117 us against 150 us at tt: Rin 4.7283 against 4.7326 kOhm (README)
-     - built; compared at tt only (review-R23)
+     - harvest 117 us against 150 us: Rin -0.09 % at tt (older cells), -0.02 % slow_cold, +0.08 % fast_hot; coldstart against 400 us: the same t_start at tt and fast_hot (doc/design-notes.md, whole circuit)
+     - built; the 400 us coldstart at slow_cold stalls at 123.5 us (review-R23, newton-slow_cold)
    * - R24
      - Stress judged per device pair; OV stop at most 3.25 V.
      - drv_ontime stress rows; pgood ov_stop

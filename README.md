@@ -209,11 +209,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on sign
   piezo period, high-side duty and frequency, worst-case picks, start-up and wake-up times.
 - tests/: the scripts' tests (`make test`), with their inputs and generators in tests/cases/, and
   the planted fault in tests/faults/.
-- signoff/: the sign-off configuration (harvester.toml), its benches and rows (parts/), the locked
-  limits (an equal copy) and the pending list. sweeps/: the sweeps and the crossings outside CI.
+- signoff/: the sign-off configurations (harvester.toml; rect.toml and pstage.toml, kind analog, for
+  the drawn blocks), the harvester's benches and rows (parts/), the locked limits (an equal copy)
+  and the pending list. sweeps/: the sweeps and the crossings outside CI.
 - layout/: core.py, the KLayout script that places the kit's PCells of the drawn blocks (rect and
   pstage) with their guard rings and wires; whole.py, which joins Magic's per-finger devices of the
   extraction back into whole multi-finger devices for simulation.
 - doc/: the blocks' interfaces (interfaces.md), the design notes (design-notes.md) and the design
   review (design_review.rst: the findings R1-R24 with the run, figure and status of each, and the
-  second review's cases).
+  second review's cases), and KLayout's pictures of the drawn blocks (rect.png, pstage.png, written
+  by `make pictures`).

@@ -598,6 +598,23 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   resume and held at tt, slow_cold and fast_hot (coldstart and wakeup in the CI run of b44678b,
   coldstart_pdopen and ovp in `signoff sim` runs at each corner, 2026-12-24).
 
+### The long benches against the short ones at slow_cold and fast_hot (review R23)
+- harvest: the 150 us bench (piezo from 0 at t = 0, window 50-150 us; the deck of 6949f28^ around
+  today's harvest body) against the 117 us bench, `signoff sim` of harvest150 on the cells of
+  dcae8eb (2026-12-24) beside the CI run of b44678b (the same cells but pgood's comparator, which
+  does not switch in these runs): slow_cold Rin 4.4801 against 4.4810 kOhm (-0.02 %), p_net
+  160.36 against 160.41 uW (-0.03 %); fast_hot 5.9771 against 5.9724 kOhm (+0.08 %), 174.46
+  against 174.18 uW (+0.16 %). Within the 0.5 % that the run length's changes may move them.
+- Failed: coldstart's 400 us deck (no `stop`) at slow_cold stalled with "timestep too small"
+  (reported at the bias PNP) at 123.5 us, in an on-phase (GHS at VSS, VRECT 0.98 V falling),
+  storage at 1.566 V; PG and CUT had risen at 96.63 us (storage 1.362 V) and stayed high, so the
+  short deck's 96.65 us stands, but the long run cannot be finished. With the restart stall below
+  (148.1 us, slow_cold) this is the second stall at slow_cold in a run longer than its bench: the
+  switching logic still lets Newton fail there now and then (kit-notes: the PSP model has no
+  voltage limiting). Not traced to a node; on pending (newton-slow_cold).
+- coldstart's 400 us deck at fast_hot: t_start 89.02 us, as the short deck (89.02 us on the same
+  cells), storage at 3.12 V at 400 us (`signoff sim` of coldstart400, 2026-12-24).
+
 ### The KLU solver: faster, but restart stalled at slow_cold
 - Tried: `.option klu` (ngspice's KLU in place of its default sparse solver) with the options in use.
   harvest at tt and fast_hot gave the same figures to the last printed digit (Rin 5.0788 and
