@@ -65,6 +65,14 @@ each zero crossing (design review R4, R20). Power into storage held at 2.0 V, ne
 draws: 173.5 uW at tt (59.0 % of what leaves the transducer), 160.4 uW at slow_cold (56.6 %),
 174.2 uW at fast_hot (59.6 %).
 
+The 30 % mode sits about 35 % above the law (2.818 against 2.088 kOhm at tt, cells before review
+R17's driver): the law read on the high side's gate counts about 10 ns of on-time too many (7-10 %
+in both modes), and at 30 %, where VRECT peaks near 1.1 V, HS (whose drive is VRECT) sits at its
+threshold in a third of the period (+404 Ohm at tt). An nmos beside HS on LS2's gate would carry
+those cycles (2.596 kOhm, 118.9 uW at tt; 84.6 uW at slow_cold against 37.1; exploratory copies of
+the benches, 2026-12-24) but is not adopted yet (review-R12 on pending). doc/design-notes.md (whole
+circuit, "What raises Rin at 30 %") has each cause with its share.
+
 The project's own rows (design review findings and block budgets; unlocked):
 
 | row | figure | limit | tt | slow_cold | fast_hot | status |

@@ -598,6 +598,112 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   resume and held at tt, slow_cold and fast_hot (coldstart and wakeup in the CI run of b44678b,
   coldstart_pdopen and ovp in `signoff sim` runs at each corner, 2026-12-24).
 
+### What raises Rin at 30 % (design review R4, R12)
+- The runs below are on the cells of 5b3f6f9 (the driver before review R17's change, which
+  moved Rin by +0.2 to +0.4 %: harvest30_2v0 2.8221 kOhm at tt on these cells).
+- Seen: harvest30_2v0 reads Rin 2.818 kOhm at tt where the law 2L/(D^2 T), with the high side's
+  gate duty and period that post_harvest.tcl prints (31.135 %, 1.0121 MHz), gives 2.088 kOhm:
+  +34.9 %. The harvest bench (20 %) reads 5.079 against 4.489 kOhm, +13.1 % (`signoff sim
+  signoff/harvester.toml harvest30_2v0 --corner tt`, 2026-12-24; harvest from the CI run).
+- Runs: copies of the harvest30_2v0 and harvest decks at tt with 0 V ammeters on VRECT's four loads
+  (rect out, pstage, drv, dpath) and the inductor's current, HS, LS1, LS2, the damper and the
+  rectifier's devices saved (exploratory, 2026-12-24). They read Rin 2.8179 and 5.0787 kOhm, p_net
+  105.672 and 173.466 uW, as the benches. Method: each switching cycle (LS2's gate rise to the
+  next) gets a chain of models of the energy it takes, Rin_j = int v^2 dt / sum E_j, each step
+  replacing one assumption of the law by what the waveforms show; the steps add up to the measured
+  Rin. Inside LS2's window each series drop d_x(t) (HS: VRECT - LX1; the inductor's 31.4 Ohm times
+  its current; LS2: LX2) takes dQ_x = -(1/L) int d_x(tau) (ton - tau) dtau off the ramp's charge.
+  The steps in the order of the chain (Ohm, then in brackets the part from cycles whose rms |v|
+  is below 0.9 V):
+
+  | step | 30 %, tt | 20 %, tt |
+  |---|---|---|
+  | law, HS gate duty (31.135 %; 21.118 %) | 2,088 | 4,489 |
+  | on-time: HS's gate is low 307.6 ns (211.0 ns), LS2's window 298.0 ns (201.4 ns) = CLK low within 0.2 ns | +137 (46) | +439 (28) |
+  | rectifier drop, v against VRECT in the on-phase | +79 (60) | +43 (32) |
+  | VRECT sags within the on-phase (the ramp's early part weighs more) | -48 (-12) | -51 (-2) |
+  | current left in L at LS2 on (damper loop) | +90 (26) | +127 (11) |
+  | HS drop, VRECT - LX1 | +404 (370) | +151 (121) |
+  | inductor series resistance 31.4 Ohm | +87 (21) | +109 (4) |
+  | LS2 drop | +38 (9) | +53 (2) |
+  | LX1/LX2 capacitance and the split's remainder | +8 (15) | -67 (2) |
+  | HS on for a unit after LS2 off (the tail into storage) | -47 (-13) | -150 (-6) |
+  | drv's HS stage, dpath, wire on VRECT | -17 (-6) | -62 (-4) |
+  | rectifier's own current, v-i correlation in a cycle, window ends | +1 (-1) | -2 (-2) |
+  | measured | 2,818 (+730, of it 514 below 0.9 V) | 5,079 (+590, 186) |
+
+- Cause 1, the law as read: the high side's gate is low about 10 ns longer than the switches
+  conduct together (HS turns on a unit before LS2 and off a unit after it; LS2 is the timing
+  master, review R6), so D read on GHS overstates the on-time: 6.6 % of Rin at 30 %, 9.8 % at 20 %.
+  The law with LS2's window (30.16 % of 988.1 ns; 20.16 % of 999.1 ns) gives 2.225 and
+  4.928 kOhm: measured is 26.6 % and 3.1 % above it.
+- Cause 2, the dead zone at 30 %: HS's drive is VRECT, which peaks at 1.13 V in this mode (1.76 V at
+  20 %), and a third of int v^2 (33.5 %) lies in cycles whose rms |v| is below 0.9 V (6.3 % at
+  20 %). There HS sits at its threshold: per cycle, at VRECT 1.01 V (42 cycles) Ipk is 2.68 mA
+  against the law's VRECT D T / L = 3.02 mA and the charge drawn from VRECT 417 pC against 450 pC
+  (HS about 21 Ohm); at VRECT 0.72 V (31 cycles) 1.07 against 2.14 mA and 190 against 319 pC (HS
+  about 1.1 kOhm); at VRECT 0.37 V (17 cycles) 0.04 against 1.09 mA (HS off). HS alone is +404 Ohm
+  (19 % of the law), 370 of it in those cycles; with everything else, cycles below 0.9 V make +514
+  of the +730 Ohm. The rectifier (drive v) still conducts there: VRECT is 20-40 mV under |v| at
+  0.75-1.0 V.
+- Cause 3, series resistance (the +1 Rs D T / 3L of the architecture's Rin_eff): inductor +87,
+  LS2 +38 Ohm at 30 % (4.2 % and 1.8 %); HS in the cycles above 0.9 V adds +34 Ohm (1.6 %).
+- Cause 4, current carried into the on-phase: the damper closes when LX2 has fallen, with -0.47 mA
+  in L (LX2's tank energy turned into current), and the loop (L, 31.4 Ohm, damper about 0.3 kOhm)
+  decays with 0.30 us: -0.06 to -0.08 mA are left at CLK fall, which the next ramp must first undo:
+  +90 Ohm (4.3 %) at 30 %, +127 Ohm (2.8 %) at 20 %.
+- Against these, the tail (HS still on for a unit after LS2 opens: L then charges storage through
+  the ZCS from VRECT) and the other VRECT loads draw charge the law omits (-65 Ohm at 30 %). The
+  ZCS's drop enters only through that tail; the rectifier's own current and the ripple within a
+  cycle move Rin by under 0.1 %.
+- At slow_cold it is worse (copy of the same deck with the slow_cold corner's models, storage
+  held at 2.0 V, exploratory, 2026-12-24: Rin 3.0770 kOhm as in CI, 3 Ohm inside the row's
+  3.08): HS is about 310 Ohm even at VRECT 0.96 V and 2.6 kOhm at 0.74 V, so HS alone is +908 Ohm
+  over the law's 1.787 kOhm (+1,290 in all), and p_net is 37.1 uW, 17 % of the 215.5 uW taken from
+  the transducer: most of the rest heats HS.
+- Proposed fix, not adopted yet: an nmos beside HS (pstage XHSN, VRECT to LX1, 200 um) whose gate is GLS2, so it conducts
+  exactly in LS2's window with storage - LX1 of drive (1.3 V at VRECT 0.7 V, storage 2.0 V). No
+  new driver and no change of timing: LS2 stays the timing master, HS still turns on before and
+  off after the window. Runs (copies of the decks with the changed pstage, exploratory,
+  2026-12-24; the first figures are the cells before it, in the same kind of copy or, where
+  marked, from the CI run):
+
+  | run | Rin kOhm | p_net uW | p_in uW | eff % |
+  |---|---|---|---|---|
+  | harvest30_2v0, tt | 2.8178 -> 2.5955 | 105.67 -> 118.93 | 229.76 -> 234.87 | 46.0 -> 50.6 |
+  | harvest30_2v0, slow_cold | 3.0770 -> 2.5504 | 37.11 -> 84.62 | 215.51 -> 210.70 | 17.2 -> 40.2 |
+  | harvest30_2v0, fast_hot | 3.029 (CI) -> 2.9585 | not run before -> 146.01 | -> 262.86 | -> 55.6 |
+  | harvest (20 %), tt | 5.0787 -> 5.0154 | 173.47 -> 175.10 | 293.98 -> 297.39 | 59.0 -> 58.9 |
+  | harvest (20 %), slow_cold | 4.481 (CI) -> 4.3306 | 160.41 (CI) -> 166.68 | -> 291.04 | 56.6 -> 57.3 |
+
+  `signoff sim signoff/harvester.toml harvest30_2v0 --corner tt` on the cells with the fix read
+  2.5955 kOhm and 118.92 uW, as the copy. Not adopted in this release: pstage is now drawn (its
+  layout has no XHSN), and rin_span, the stress rows and the event benches were not run with it
+  (below); on pending as review-R12. At tt and 30 % the HS term falls from +404 to +39 Ohm; the rectifier, whose drive is v itself,
+  is now the dead zone (+265 Ohm against +79: in cycles of |v| 0.46 V VRECT falls to 0.07 V in the
+  on-phase), then the current left in L (+114), the inductor (+79) and LS2 (+34). drv_ontime
+  (copy with the changed pstage, tt): on-time shift 0.093 ns (0.021 before), gate charge 2.48 pC
+  (2.06; LS2's 1.30 -> 1.73 pC), drv current 3.86 uA (3.51), dead times and every stress figure
+  within 0.01 V of before. 400 um gave no more at 30 % (2.5876 kOhm, 118.48 uW, tt) and 2.91 pC.
+- Seen with the fix at slow_cold: post_harvest.tcl printed duty 31.57 % and 1.034 MHz where CLK runs
+  at 0.843 MHz (1,186 ns a period in the same raw file); at 20 % 0.978 MHz where CLK runs at
+  0.826 MHz. VRECT now falls within the on-phase (to 0.23 V in weak cycles), so GHS crosses half of
+  VRECT's mean twice in some cycles and the script counts extra periods; Rin and p_net, taken over
+  whole cycles marked by GLS1, are not affected, but rin_formula_kohm is. Open: read the duty on
+  LS2's gate, which would also take the 7-10 % of cause 1 out of the law as printed.
+- Tried and not kept: the rectifier doubled on top of the fix (pmos 4000 um, nmos 1600 um): at
+  30 %, tt, Rin 2.5387 kOhm and p_net 122.92 uW (rectifier term +190 Ohm against +265); 4 uW
+  more at 30 % for twice the rectifier's area, the 20 % mode not run with it.
+- Tried and not kept: the damper's rppd 2u x 2.8u (about 0.4 kOhm in place of 0.2) shortens the
+  loop's time constant, and the current left at CLK fall gives +20 Ohm in place of +90, but Rin
+  only went 2.8178 -> 2.7732 kOhm and p_net fell 105.67 -> 100.65 uW (30 %, tt): the carried
+  current returns LX2's tank energy (about 11 pJ a cycle at -0.47 mA) to VRECT, and a larger
+  resistor burns it.
+- Not run with the fix: harvest (20 %) at fast_hot, rin_span (at 20 % and 2.0 V Rin fell 1.3 %; XHSN
+  has more drive at 3.0 V storage and less at 1.5 V, so Rin's spread over storage moves), the
+  mismatch samples, pdown, coldstart, wakeup, the stress rows at storage 1.5 V with VRECT 2.41 V
+  (XHSN shares HS's drain-source; its gate swings as LS2's).
+
 ### The long benches against the short ones at slow_cold and fast_hot (review R23)
 - harvest: the 150 us bench (piezo from 0 at t = 0, window 50-150 us; the deck of 6949f28^ around
   today's harvest body) against the 117 us bench, `signoff sim` of harvest150 on the cells of
