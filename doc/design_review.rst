@@ -33,37 +33,37 @@ the figures of the latest CI run; where a row here says "see the README", its fi
    * - R4
      - Series resistance and the dead zone raise Rin.
      - harvest at every corner (Rin beside 2L/(D^2 T)); rin_20 with its 8 samples a corner
-     - Rin 5.079 / 4.481 / 5.972 kOhm against 2L/(D^2 T) = 4.489 / 3.838 / 5.283 kOhm (CI run of b44678b)
+     - Rin 5.099 / 4.494 / 6.004 kOhm against 2L/(D^2 T) = 4.519 / 3.858 / 5.330 kOhm (CI run of dad0d3b)
      - met with every sample; the 30 % mode is 33 % above its law (README)
    * - R5
      - HS off level from a floating VMAX.
      - harvest (hs_off_2v0), rin_span (hs_off_1v5, hs_off_3v0)
-     - 2.0 V: -0.057 / -0.068 / -0.027 V; 1.5 V: -0.063 / -0.212 / -0.039 V; 3.0 V: -0.038 / -0.039 / -0.038 V (CI run of b44678b)
+     - 2.0 V: -0.053 / -0.068 / -0.025 V; 1.5 V: -0.063 / -0.211 / -0.039 V; 3.0 V: -0.038 / -0.039 / -0.038 V (CI run of dad0d3b)
      - hs_off_1v5 misses at slow_cold (pending)
    * - R6
      - On-time follows storage.
      - drv_ontime at every corner (row drv_ontime)
-     - shift 0.021 / 0.035 / 0.104 ns over storage 1.5-3.0 V (limit 4; CI run of b44678b)
+     - shift 0.012 / 0.001 / 0.037 ns over storage 1.5-3.0 V (limit 4; CI run of dad0d3b)
      - met
    * - R7
      - Comparator delay is a period term, not a duty term.
      - osc at every corner (osc_duty\*, osc_f\*); osc_mm, 8 mismatch samples at tt
-     - duty 19.90-20.25 % and 29.94-30.32 % (CI run of b44678b); samples: see the README
+     - duty 19.90-20.25 % and 29.94-30.32 % (CI run of dad0d3b); samples at tt 19.86-20.40 % and 29.76-30.54 %
      - met; comparator delay over the 10 ns budget (osc-comparator-delay on pending)
    * - R8
      - DPATH drops about Vtp.
      - dpath at every corner (dpath_drop); coldstart at slow_cold
-     - drop at 200 uA 0.595 / 0.739 / 0.448 V (limit 0.8; CI run of b44678b)
+     - drop at 200 uA 0.595 / 0.739 / 0.448 V (limit 0.8; CI run of dad0d3b)
      - fixed
    * - R9
      - ZCS well current and the LX2 ring.
      - harvest (zcs_well_pct, lx2_min_v); drv_ontime (drv_lx2_min, stress_zcs)
-     - ZCS junction share 0.00079 / 0.00006 / 0.00449 %; LX2 down to -0.365 / -0.491 / -0.274 V over a piezo period (CI run of b44678b)
+     - ZCS junction share 0.00079 / 0.00006 / 0.00448 %; LX2 down to -0.363 / -0.501 / -0.267 V over a piezo period (CI run of dad0d3b)
      - weak cycles still ring (review-R21); the guard rings are a layout item (review-R9)
    * - R10
      - Control current over budget.
      - ctrl at tt
-     - 7.99 uA (limit 12; CI run of b44678b)
+     - 8.08 uA (limit 12; CI run of dad0d3b)
      - fixed
    * - R11
      - Wake after PD must re-decide PG.
@@ -73,7 +73,7 @@ the figures of the latest CI run; where a row here says "see the README", its fi
    * - R12
      - No bench runs DUTY = 1; open pins mid-rail.
      - harvest30_2v0 at every corner; harvest30_1v5 and _3v0 in make sweeps; pdpin at every corner
-     - Rin at 30 %, 2.0 V: 2.818 / 3.077 / 3.029 kOhm (CI run of b44678b)
+     - Rin at 30 %, 2.0 V: 2.822 / 3.078 / 3.038 kOhm (CI run of dad0d3b)
      - met at 2.0 V; 1.5 and 3.0 V not run on these cells (review-R12)
    * - R13
      - rin_20 alone overruns a 30 min CI.
@@ -88,7 +88,7 @@ the figures of the latest CI run; where a row here says "see the README", its fi
    * - R15
      - LX2 rings below VSS: 3.4-3.6 V on the ZCS and the upper LS2.
      - drv_ontime (stress_zcs, stress_ls2u_gd, drv_lx2_min); ovp (ovp_zcs_stress); harvest (lx2_min_v)
-     - ZCS 3.170 / 3.184 / 3.154 V in drv_ontime (CI run of b44678b); ovp_zcs_stress and lx2_min_v: README and pending
+     - ZCS 3.170 / 3.184 / 3.154 V in drv_ontime; up to the OV stop 3.338 / 3.329 / 3.329 V (CI run of dad0d3b); lx2_min_v: README
      - damper built (doc/design-notes.md, pstage 3-5 and drv); ovp_zcs_stress and weak cycles open (pending)
    * - R16
      - HS over 3.3 V at storage 1.5 V, VRECT 2.41 V, slow_cold.
@@ -103,7 +103,7 @@ the figures of the latest CI run; where a row here says "see the README", its fi
    * - R18
      - The first gate pulse after PD release is short.
      - wakeup at every corner
-     - first pulse 192 ns against 245 ns at slow_cold (CI run of b44678b)
+     - first pulse 223 ns against 245 ns at slow_cold (CI run of dad0d3b)
      - open (review-R18); wake met counting the second pulse
    * - R19
      - The scripts refused a run ending a few ulps early, read lx2_min_v past the window, read 010 as octal.
@@ -113,17 +113,17 @@ the figures of the latest CI run; where a row here says "see the README", its fi
    * - R20
      - Re-closing LS2 made a switch loop round L and moved Rin 20-50 %.
      - rin_span; drv_ontime
-     - rin_span 8.309 / 6.372 / 10.852 % (CI run of b44678b)
+     - rin_span 8.03 / 6.20 / 10.41 % (CI run of dad0d3b)
      - no loop round L (a damper of 0.2 kOhm and a switch); rin_span misses at fast_hot (pending)
    * - R21
      - Weak cycles are not damped.
      - harvest (lx2_min_v over a whole piezo period)
-     - -0.365 / -0.491 / -0.274 V (CI run of b44678b)
+     - -0.363 / -0.501 / -0.267 V (CI run of dad0d3b)
      - open (review-R21)
    * - R22
      - The run length misses its budget.
      - harvest prints points_per_cycle (row harvest_points); rin_span as three processes
-     - 1,034 / 1,115 / 998 points a cycle (CI run of b44678b)
+     - 1,033 / 1,116 / 996 points a cycle (CI run of dad0d3b)
      - missed after three attempts (pending); rin_span's levels run side by side
    * - R23
      - Shortened benches can pass a broken converter.
@@ -132,9 +132,9 @@ the figures of the latest CI run; where a row here says "see the README", its fi
      - built; the 400 us coldstart at slow_cold stalls at 123.5 us (review-R23, newton-slow_cold)
    * - R24
      - Stress judged per device pair; OV stop at most 3.25 V.
-     - drv_ontime stress rows; pgood ov_stop
-     - see R1 and the README's stress rows
-     - ov_stop met; the pairs at 1.5 V with VRECT 2.41 V and at 3.0 V met; at the OV stop LS1, LS2, the damper and the junctions are not read (review-R24)
+     - drv_ontime and drv_stress stress rows; ovp at every corner (ovp_zcs_stress, ovp_hs_stress, ovp_ls1_stress, ovp_ls2_stress, ovp_damper_stress, ovp_junction); pgood ov_stop
+     - up to the OV stop: ZCS and upper LS2 3.338 / 3.329 / 3.329 V, damper 3.316 / 3.310 / 3.317 V, LS1 3.185 / 3.162 / 3.193 V, HS 2.640 / 2.543 / 2.619 V, LX2 against the substrate at most 3.80 V (CI run of dad0d3b)
+     - ov_stop met; the pairs at 1.5 V with VRECT 2.41 V and at 3.0 V met; up to the OV stop ZCS, LS2 and the damper miss by 10-40 mV (pending), LS1, HS and the junction met
 
 
 Second design review: cases that held for the plan

@@ -31,39 +31,40 @@ cells/ holds one subcircuit a file, and cells/harvester.spice joins them.
 
 ## Results
 
-Every figure below is **schematic**: of the core rect and pstage are drawn (below, Layout), the whole
-circuit still simulates the schematic with its wire-load estimates, and the real-number model is
-not built, so no figure is at the model level. The figures come from the CI run of 2026-12-24
-(`.ci/run` on a clean clone of commit b44678b: `signoff run signoff/harvester.toml`, whole), which
-gave the same values as the `signoff sim` runs of each bench made before it the same day; "-" marks
-a corner that the row does not take. Misses stand on signoff/pending.
+Every figure below is **schematic**: of the core, rect and pstage are drawn (below, Layout), but the
+whole circuit still simulates the schematic with its wire-load estimates, and the real-number model
+is not built, so no figure is at the model level. The figures come from the CI run of 2026-12-24
+(`.ci/run` on a clean clone of commit dad0d3b: `signoff run` on signoff/harvester.toml, rect.toml
+and pstage.toml, whole); "-" marks a corner that the row does not take. Misses stand on
+signoff/pending.
 
 Rows of the specification (locked):
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.941-5.186 (nominal 5.079) | 4.353-4.590 (nominal 4.481) | 5.833-6.079 (nominal 5.972) | harvest | met, every sample |
-| rin_span | <= 10 % over storage 1.5-3.0 V | 8.309 | 6.372 | 10.852 (miss) | rin_span | missed at fast_hot (pending) |
-| p_store | >= 90 uW (level: extracted) | 173.46 | 160.41 | 174.18 | harvest | met on the schematic; the extracted core is not built |
-| cold_start | <= 300 us | 91.93 | 96.25 | 88.78 | coldstart | met |
-| wake | <= 5 us | 2.162 | 3.762 | 1.136 | wakeup | met; at slow_cold the second gate pulse counts, the first being 78 % of the steady one (review-R18 on pending) |
-| pd_current | <= 100 nA at fast_hot | - | - | 24.53 | pdown | met |
-| ctrl_current | <= 12 uA at tt | 7.994 | - | - | ctrl | met |
+| rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.958-5.210 (nominal 5.099) | 4.364-4.605 (nominal 4.494) | 5.860-6.116 (nominal 6.004) | harvest | met, every sample |
+| rin_span | <= 10 % over storage 1.5-3.0 V | 8.03 | 6.203 | 10.413 (miss) | rin_span | missed at fast_hot (pending) |
+| p_store | >= 90 uW (level: extracted) | 173.37 | 160.44 | 173.84 | harvest | met on the schematic; the whole core is not drawn yet |
+| cold_start | <= 300 us | 92.21 | 96.65 | 89.03 | coldstart | met |
+| wake | <= 5 us | 2.179 | 3.819 | 1.139 | wakeup | met; at slow_cold the second gate pulse counts, the first being short (review-R18 on pending) |
+| pd_current | <= 100 nA at fast_hot | - | - | 25.08 | pdown | met |
+| ctrl_current | <= 12 uA at tt | 8.081 | - | - | ctrl | met |
 | model_match | <= 10 % at tt (level: model) | no value | - | - | model | the model is not built (pending) |
-| function_tt | >= 90 uW at tt | 173.46 | - | - | harvest | met |
-| function_corners | >= 90 uW | 173.46 | 160.41 | 174.18 | harvest | met |
+| function_tt | >= 90 uW at tt | 173.37 | - | - | harvest | met |
+| function_corners | >= 90 uW | 173.37 | 160.44 | 173.84 | harvest | met |
 | ref_start | >= 0.1 uA | 0.204 | 0.145 | 0.271 | ref_start | met |
-| p_store_stretch | >= 150 uW at tt (stretch) | 173.46 | - | - | harvest | stretch, printed only |
-| rin_stretch | 4.5-5.5 kOhm (stretch) | 5.079 | 4.481 | 5.972 | harvest | stretch, printed only |
+| p_store_stretch | >= 150 uW at tt (stretch) | 173.37 | - | - | harvest | stretch, printed only |
+| rin_stretch | 4.5-5.5 kOhm (stretch) | 5.099 | 4.494 | 6.004 | harvest | stretch, printed only |
 
-The technique, measured (nominal harvest runs of the same CI run): at tt the transducer sees Rin = 5.079 kOhm (<v^2>/<v i> over one piezo period) where
-the DCM law 2L/(D^2 T) with the measured high-side duty and period gives 4.489 kOhm (duty 21.12 %,
-1.001 MHz); slow_cold 4.481 against 3.838 kOhm (20.74 %, 0.826 MHz); fast_hot 5.972 against
-5.283 kOhm (21.50 %, 1.221 MHz). The measured Rin sits 13-17 % above the law: the damper holds part
-of the ring's current into the next on-phase, and the rectifier and high side stop conducting near
-each zero crossing (design review R4, R20). Power into storage held at 2.0 V, net of all the macro
-draws: 173.5 uW at tt (59.0 % of what leaves the transducer), 160.4 uW at slow_cold (56.6 %),
-174.2 uW at fast_hot (59.6 %).
+The technique, measured (nominal harvest runs of the same CI run): at tt the transducer sees Rin =
+5.099 kOhm (<v^2>/<v i> over one piezo period) where the DCM law 2L/(D^2 T) with the measured
+high-side duty and period gives 4.519 kOhm (duty 21.05 %, 1.001 MHz); slow_cold 4.494 against
+3.858 kOhm (20.69 %, 0.826 MHz); fast_hot 6.004 against 5.330 kOhm (21.40 %, 1.221 MHz). The
+measured Rin sits 13-16 % above the law: the law read on the high side's gate counts about 10 ns of
+on-time too many, the damper holds part of the ring's current into the next on-phase, and the
+rectifier and high side stop conducting near each zero crossing (design review R4, R20; below).
+Power into storage held at 2.0 V, net of all the macro draws: 173.4 uW at tt (59.0 % of what
+leaves the transducer), 160.4 uW at slow_cold (56.6 %), 173.8 uW at fast_hot (59.5 %).
 
 The 30 % mode sits about 35 % above the law (2.818 against 2.088 kOhm at tt, cells before review
 R17's driver): the law read on the high side's gate counts about 10 ns of on-time too many (7-10 %
@@ -73,38 +74,44 @@ those cycles (2.596 kOhm, 118.9 uW at tt; 84.6 uW at slow_cold against 37.1; exp
 the benches, 2026-12-24) but is not adopted yet (review-R12 on pending). doc/design-notes.md (whole
 circuit, "What raises Rin at 30 %") has each cause with its share.
 
-The project's own rows (design review findings and block budgets; unlocked):
+The project's own rows (design review findings and block budgets; unlocked; same CI run):
 
 | row | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| harvest_points | harvest.points_per_cycle | <= 900 | 1,034 | 1,115 | 998 | missed after three attempts (pending) |
-| zcs_well | harvest.zcs_well_pct | <= 2 % | 0.00079 | 0.00006 | 0.00449 | met |
-| hs_off_2v0 | harvest.hs_off_margin_v | >= -0.1 V | -0.0568 | -0.0679 | -0.0274 | met |
-| hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | -0.0626 | -0.2124 (miss) | -0.0394 | missed at slow_cold (pending) |
-| hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | -0.0383 | -0.0386 | -0.0377 | met |
-| harvest30_rin_2v0 | harvest30_2v0.rin_kohm | 1.54-3.08 kOhm | 2.818 | 3.077 | 3.029 | met (3 ohm inside at slow_cold) |
-| coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 91.93 | - | - | met at tt, its only corner so far (event-corners on pending) |
-| restart | restart.t_start_us | <= 300 us | 37.0 | - | - | met at tt, its only corner so far (event-corners on pending) |
-| ovp | ovp.vstor_max_v | <= 3.3 V | 3.169 | - | - | met at tt, its only corner so far (event-corners on pending) |
-| ovp_zcs_stress | ovp.vmax_zcs_rev_v | <= 3.3 V | 3.380 (miss) | - | - | missed (pending) |
-| ovp_hs_stress | ovp.vmax_hs_v | <= 3.3 V | 2.543 | - | - | met at tt, its only corner so far (event-corners on pending) |
+| harvest_points | harvest.points_per_cycle | <= 900 | 1,033 | 1,116 | 996 | missed after three attempts (pending) |
+| zcs_well | harvest.zcs_well_pct | <= 2 % | 0.00079 | 0.00006 | 0.00448 | met |
+| hs_off_2v0 | harvest.hs_off_margin_v | >= -0.1 V | -0.0527 | -0.0684 | -0.0253 | met |
+| hs_off_1v5 | rin_span.hs_off_margin_v_1v5 | >= -0.1 V | -0.0628 | -0.2105 (miss) | -0.0387 | missed at slow_cold (pending) |
+| hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | -0.0382 | -0.0385 | -0.0376 | met |
+| harvest30_rin_2v0 | harvest30_2v0.rin_kohm | 1.54-3.08 kOhm | 2.822 | 3.078 | 3.038 | met (2 Ohm inside at slow_cold; review-R12) |
+| coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 92.21 | 96.65 | 89.03 | met |
+| restart | restart.t_start_us | <= 300 us | 37.12 | 47.88 | 40.98 | met |
+| ovp | ovp.vstor_max_v | <= 3.3 V | 3.169 | 3.146 | 3.177 | met |
+| ovp_zcs_stress, ovp_ls2_stress | ovp.vmax_zcs_rev_v, vpair_ls2_v | <= 3.3 V | 3.338, 3.338 (miss) | 3.329, 3.329 (miss) | 3.329, 3.329 (miss) | missed (pending) |
+| ovp_damper_stress | ovp.vpair_damper_v | <= 3.3 V | 3.316 (miss) | 3.310 (miss) | 3.317 (miss) | missed (pending) |
+| ovp_hs_stress, ovp_ls1_stress | ovp.vmax_hs_v, vpair_ls1_v | <= 3.3 V | 2.640, 3.185 | 2.543, 3.162 | 2.619, 3.193 | met |
+| ovp_junction | ovp.vmax_lx2_v | <= 10 V | 3.735 | 3.796 | 3.655 | met |
 | osc_duty20_1v5, _2v0, _3v0 | osc.duty_pct_* | 19.6-20.4 % | 20.16, 20.12, 20.08 | 20.02, 20.00, 19.90 | 20.25, 20.21, 20.16 | met |
 | osc_duty30_1v5, _2v0, _3v0 | osc.duty_pct_*_d30 | 29.4-30.6 % | 30.22, 30.13, 30.12 | 30.08, 29.97, 29.94 | 30.32, 30.24, 30.22 | met |
-| osc_f20, osc_f30 | osc.f_mhz_2v0(_d30) | 0.8-1.25 MHz | 1.001, 1.012 | 0.826, 0.843 | 1.221, 1.233 | met |
+| osc_duty20_mm, osc_duty30_mm | osc_mm, 8 mismatch samples at tt | 19.6-20.4 %, 29.4-30.6 % | 19.862-20.396, 29.762-30.538 | - | - | met (the 20 % samples 0.004 % inside) |
+| osc_f20, osc_f30 | osc.f_mhz_2v0(_d30) | 0.8-1.25 MHz | 1.001, 1.012 | 0.826, 0.843 | 1.220, 1.233 | met |
 | osc_current | osc.i_osc_ua | <= 4.5 uA at tt | 3.750 | - | - | met |
-| drv_ontime | drv_ontime.ontime_shift_abs_ns | <= 4 ns | 0.021 | 0.035 | 0.104 | met |
-| drv_en_lx1, drv_en_overlap, drv_en_stop | drv_en.en_lx1_neg_margin_ns, en_overlap_ns, en_gls2_max_v | >= 0 ns, <= 0 ns, <= 0.1 V | 1.417, 0, 0.00023 | 1.096, 0, 0.00021 | 1.711, 0, 0.00024 | met (review R17; signoff sim drv_en at each corner, 2026-12-24, not yet in a CI run) |
-| drv_hs_off | drv_ontime.hs_off_margin_v | >= -0.1 V | -0.061 | -0.070 | -0.051 | met |
-| drv_current, drv_gate_charge | drv_ontime.i_drv_ua, qg_pc | <= 5 uA, <= 3 pC at tt | 3.514, 2.055 | - | - | met |
-| stress_ls2u, _ls2l, _ls1, _hs | drv_ontime.vds_max_* | <= 3.3 V | 1.397, 2.282, 1.712, 1.815 | 1.582, 2.155, 1.717, 1.831 | 1.215, 2.402, 1.699, 1.798 | met |
-| stress_zcs, stress_ls2u_gd | drv_ontime.vds_max_zcs_v, vgd_max_ls2u_v | <= 3.3 V | 3.170 | 3.184 | 3.154 | met (the damper) |
-| drv_lx2_min, drv_lx2_ring_weak | drv_ontime.lx2_min_v, *_weak | >= -0.3 V | -0.165, -0.102 | -0.179, -0.098 | -0.149, -0.099 | met |
-| stress_dmu, stress_dml, stress_xpd, drv_damper_open | drv_ontime | <= 3.3 V; >= 0 ns | 3.170, 3.148, 0.94, 1.59 ns | 3.184, 3.165, 1.07, 1.36 ns | 3.154, 3.131, 0.79, 1.81 ns | met |
-| dpath_drop, dpath_cut_leak | dpath | <= 0.8 V, <= 10 nA | 0.595, 0.106 | 0.739, 2.5e-05 | 0.448, 1.292 | met |
+| drv_ontime | drv_ontime.ontime_shift_abs_ns | <= 4 ns | 0.012 | 0.001 | 0.037 | met |
+| drv_en_lx1, drv_en_overlap, drv_en_stop | drv_en.en_lx1_neg_margin_ns, en_overlap_ns, en_gls2_max_v | >= 0 ns, <= 0 ns, <= 0.1 V | 1.417, 0, 0.00023 | 1.097, 0, 0.00021 | 1.710, 0, 0.00024 | met (review R17) |
+| drv_hs_off | drv_ontime.hs_off_margin_v | >= -0.1 V | -0.059 | -0.070 | -0.049 | met |
+| drv_current, drv_gate_charge | drv_ontime.i_drv_ua, qg_pc | <= 5 uA, <= 3 pC at tt | 3.585, 2.056 | - | - | met |
+| stress_ls2u, _ls2l, _ls1, _hs | drv_ontime.vds_max_* | <= 3.3 V | 1.396, 2.282, 1.712, 1.808 | 1.581, 2.155, 1.717, 1.824 | 1.215, 2.402, 1.698, 1.790 | met |
+| stress_zcs, stress_ls2u_gd, stress_dmu | drv_ontime.vds_max_zcs_v, vgd_max_ls2u_v | <= 3.3 V | 3.170 | 3.184 | 3.154 | met (the damper) |
+| stress_vr_hs, _ls1, _ls2 (= _zcs), _damper | drv_stress.pair_max_* (VRECT 2.41 V, storage 1.5 and 3.0 V) | <= 3.3 V | 2.804, 3.038, 3.171, 3.150 | 2.855, 3.033, 3.186, 3.167 | 2.827, 3.042, 3.155, 3.135 | met (review R16, R24) |
+| drv_lx2_min, drv_lx2_ring_weak | drv_ontime.lx2_min_v, *_weak | >= -0.3 V | -0.165, -0.102 | -0.179, -0.097 | -0.149, -0.099 | met |
+| stress_dml, stress_xpd, drv_damper_open | drv_ontime | <= 3.3 V; >= 0 ns | 3.149, 0.94, 1.89 ns | 3.165, 1.07, 1.62 ns | 3.131, 0.79, 2.14 ns | met |
+| dpath_drop, dpath_cut_leak | dpath | <= 0.8 V, <= 10 nA | 0.595, 0.106 | 0.739, 0.101 | 0.448, 1.388 | met |
 | rect_loss | rect.loss_uw | <= 20 uW at tt | 14.78 | - | - | met |
-| pg_rise, pg_fall, pg_hyst | pgood | 1.30-1.42 V, >= 1.15 V, >= 0.15 V | 1.360, 1.194, 0.166 | 1.352, 1.186, 0.166 | 1.366, 1.200, 0.166 | met |
-| ov_stop, ov_resume | pgood | 3.05-3.25 V, >= 3.0 V | 3.159, 3.095 | 3.144, 3.084 | 3.174, 3.109 | met |
-| pg_early, pgood_current | pgood | <= 0.2 V, <= 0.5 uA at tt | 0.0024, 0.344 | 0.0032, - | 0.0023, - | met |
+| pg_rise, pg_fall, pg_hyst | pgood | 1.30-1.42 V, >= 1.15 V, >= 0.15 V | 1.364, 1.190, 0.175 | 1.357, 1.181, 0.176 | 1.370, 1.196, 0.174 | met |
+| ov_stop, ov_resume | pgood | 3.05-3.25 V, >= 3.0 V | 3.147, 3.055 | 3.132, 3.043 | 3.160, 3.071 | met |
+| pg_rise_mm, pg_fall_mm, pg_hyst_mm | pgood_mm, 8 mismatch samples at tt | as pg_rise, pg_fall, pg_hyst | 1.346-1.404, 1.172-1.220, 0.174-0.184 | - | - | met |
+| ov_stop_mm, ov_resume_mm | pgood_mm, 8 mismatch samples at tt | as ov_stop, ov_resume | 3.122-3.230, 3.028-3.138 | - | - | met |
+| pg_early, pgood_current | pgood | <= 0.2 V, <= 0.5 uA at tt | 0.0024, 0.351 | 0.0032, - | 0.0023, - | met |
 | pd_open, pd_pulldown | pdpin | <= 0.2 V, <= 20 nA | 4.4e-05, 0.0035 | 5.6e-05, 1.2e-05 | 3.4e-05, 0.719 | met |
 | bias_current | ref_start.i_bias_ua | <= 1 uA at tt | 0.772 | - | - | met |
 
@@ -143,8 +150,7 @@ these corners was met:
 | pg_early | <= 0.2 V | - | - | 0.0032 | 0.0023 |
 
 The thinnest margins are at ff_hot_wcs: OV resume 3.025 V (25 mV above its limit) and PG fall
-1.179 V, against 3.071 and 1.196 V at fast_hot (`signoff sim` pgood at fast_hot and slow_cold on
-these cells, same day: slow_cold 3.043 and 1.181 V; the table above holds the pgood of b44678b). All
+1.179 V, against 3.071 and 1.196 V at fast_hot and 3.043 and 1.181 V at slow_cold (the CI run). All
 four pgood levels sit 1.4-1.5 % below fast_hot's, as VREF does (0.8168 against 0.8284 V, `signoff
 sim` ref_start at fast_hot, same day): the wcs rppd lowers VREF. And osc_f30 at ss_cold_bcs reads
 1.232 MHz against 1.25 (1.233 at fast_hot). At ff_hot_1v5 the first gate pulse after
@@ -157,26 +163,32 @@ run at the crossings: the whole-circuit benches (harvest, rin_span, coldstart an
 benches) other than wakeup at ff_hot_1v5 and ss_cold_3v0, and mismatch samples.
 
 Run length (design review R13, R22). A whole-circuit run costs time points: the harvest deck takes
-1,034 a 1 us switching cycle at tt (998 fast_hot, 1,115 slow_cold), about 500 of them at each clock
+1,033 a 1 us switching cycle at tt (996 fast_hot, 1,116 slow_cold), about 500 of them at each clock
 edge, where some 20 logic transitions run in series at 10-30 ps steps (doc/design-notes.md, whole
 circuit, has the three attempts that brought it down from 1,658). The harvest benches hold storage
 from t = 0, start the bench piezo at its crest at 5 us near its steady state and measure one piezo
-period, 15-115 us, in a 117 us run; at tt that bench read Rin 4.7283 against 4.7326 kOhm and p_net
-173.13 against 172.92 uW for the 150 us bench on the cells before this change (`signoff sim` of both
-decks at tt, 2026-12-23). The event benches end shortly after their event and fail when it never
-comes. Run times in the CI run (run folders' file times, eight runs side by side on eight cores):
-harvest's mismatch samples 15.3-15.8 min at tt, 14.0-14.8 min slow_cold, 17.1-18.3 min fast_hot;
-the nominal harvest runs 23-28 min and rin_span 25-30 min a corner, since those ran beside each other
-with rin_span's three processes a corner (up to fourteen ngspice processes on eight cores);
-harvest30_2v0 14-18 min; coldstart 1.2-1.8 min; coldstart_pdopen 1.2 min; restart 4.3 min; ovp
-6.4 min; wakeup 1.9-2.3 min; ctrl 7.5 min; osc 3.5-3.8 min; drv_ontime 2.1-2.8 min; the other
-benches under 1.5 min. With the machine otherwise idle, the three corners of harvest side by side (`make harvest`'s deck, `signoff sim ... harvest --samples 0`, 2026-12-24) took 12.6 min slow_cold, 14.4 min tt and 17.1 min fast_hot, over the 12 min that the architecture budgets for a harvest run alone. A long run is far from the
-3 minutes of review R13 (review-R13 on signoff/pending).
+period, 15-115 us, in a 117 us run; against the 150 us bench they read Rin -0.09 % at tt (older
+cells), -0.02 % at slow_cold and +0.08 % at fast_hot, and coldstart reads the same start time as its
+400 us deck at tt and fast_hot; at slow_cold the 400 us deck stalls at 123.5 us (review-R23,
+newton-slow_cold on pending; doc/design-notes.md, whole circuit). The event benches end shortly
+after their event and fail when it never comes. Run times in the CI run below (run folders' file
+times, eight or more runs side by side on eight cores): harvest's mismatch samples 13.5-14.5 min at
+tt, 12.2-12.8 min slow_cold, 16.3-17.6 min fast_hot; the nominal harvest runs 26-32 min, rin_span
+29-33 min a corner and harvest30_2v0 18-25 min, since those ran beside each other with rin_span's
+three processes a corner (up to fourteen ngspice processes on eight cores); ctrl 8.6 min; ovp
+5.3-7.0 min; restart 4.4-5.1 min; drv_en about 3 min; wakeup 2.5-2.7 min; osc 2.1-2.4 min;
+coldstart 1.7-2.0 min; coldstart_pdopen 0.9-1.4 min; drv_ontime 1.2-1.6 min; the other benches
+under 1 min. With the machine otherwise idle, the three corners of harvest side by side (`make
+harvest`'s deck, `signoff sim ... harvest --samples 0`, 2026-12-24, the cells before this release)
+took 12.6 min slow_cold, 14.4 min tt and 17.1 min fast_hot, over the 12 min that the architecture
+budgets for a harvest run alone and far from the 3 minutes of review R13 (review-R13 on pending).
 
-CI time: 89 min 29 s for `.ci/run` on a clean clone of b44678b (2026-12-24; 106 passed, 0 failed;
-signoff's spec check 5,338 s, SIGNOFF OPEN; the planted fault caught), against CI's limit of
-120 min and the 30 min aim. The whole sign-off, rin_20's 24 samples and rin_span included, runs in
-CI; nothing is left to a longer target but the sweeps.
+CI time: 88 min 21 s for `.ci/run` on a clean clone of dad0d3b (2026-12-24, empty HOME; 108 passed,
+0 failed; signoff's spec check 5,253 s, harvester SIGNOFF OPEN with 72 of 79 rows met and the seven
+misses on pending, rect and pstage SIGNOFF PASS; the planted fault caught), against the 100 min of
+the run-length budget and CI's limit of 120 min; the 30 min aim is far off. The whole sign-off,
+rin_20's 24 samples, rin_span and the event rows at every corner included, runs in CI; nothing is
+left to a longer target but the sweeps and the crossings.
 
 ## Layout
 
@@ -193,7 +205,7 @@ drv is not drawn (signoff/pending, layout); the core's 0.05 mm2 budget has 37,80
 ## Commands
 
     make harvest    # the main bench (harvest) at the typical corner, on transistors (about 15 min)
-    make test       # the scripts' tests, then `signoff run` on each configuration in signoff/ (90 min in the CI run of 2026-12-24)
+    make test       # the scripts' tests, then `signoff run` on each configuration in signoff/ (88 min in the CI run of 2026-12-24)
 
 `make layout` draws the drawn blocks (layout/core.py in KLayout, from the kit's PCells) into
 build/gds/ and writes their extracted netlists into build/extracted/; `make signoff` and so
