@@ -8,7 +8,8 @@ XP Y A VP VP sg13_hv_pmos w={wp} l={lpp}
 XN Y A VN VN sg13_hv_nmos w={wn} l={lnn}
 .ends drv_inv
 
-* Y = not (A and B); nmos A over B.
+* Y = not (A and B); nmos A over B. Sizes per instance (the one use, HS's pull-down command, sets
+* them); the defaults are a 2u/2u gate, two series nmos about as strong as one 1u.
 .subckt drv_nand2 A B Y VP VN wn=2u wp=2u
 XPA Y A VP VP sg13_hv_pmos w={wp} l=0.4u
 XPB Y B VP VP sg13_hv_pmos w={wp} l=0.4u
