@@ -46,7 +46,7 @@ Rows of the specification (locked):
 | rin_span | <= 10 % over storage 1.5-3.0 V | 8.03 | 6.203 | 10.413 (miss) | rin_span | missed at fast_hot (pending) |
 | p_store | >= 90 uW (level: extracted) | 173.37 | 160.44 | 173.84 | harvest | met on the schematic; the whole core is not drawn yet |
 | cold_start | <= 300 us | 92.21 | 96.65 | 89.03 | coldstart | met |
-| wake | <= 5 us | 2.179 | 3.819 | 1.139 | wakeup | met; at slow_cold the second gate pulse counts, the first being short (review-R18 on pending) |
+| wake | <= 5 us | 2.179 | 3.819 | 1.139 | wakeup | met (t_wake as defined below the table) |
 | pd_current | <= 100 nA at fast_hot | - | - | 25.08 | pdown | met |
 | ctrl_current | <= 12 uA at tt | 8.081 | - | - | ctrl | met |
 | model_match | <= 10 % at tt (level: model) | no value | - | - | model | the model is not built (pending) |
@@ -55,6 +55,10 @@ Rows of the specification (locked):
 | ref_start | >= 0.1 uA | 0.204 | 0.145 | 0.271 | ref_start | met |
 | p_store_stretch | >= 150 uW at tt (stretch) | 173.37 | - | - | harvest | stretch, printed only |
 | rin_stretch | 4.5-5.5 kOhm (stretch) | 5.099 | 4.494 | 6.004 | harvest | stretch, printed only |
+
+t_wake runs from PD's fall to the end of the first gate pulse of full swing and at least 90 % of
+the steady on-time. At slow_cold the first pulse after release is shorter than that and the second
+counts; that counted pulse is itself short of the steady width (review-R18 on pending).
 
 The technique, measured (nominal harvest runs of the same CI run): at tt the transducer sees Rin =
 5.099 kOhm (<v^2>/<v i> over one piezo period) where the DCM law 2L/(D^2 T) with the measured

@@ -267,7 +267,10 @@ What it does
     OV stop 3.16 / 3.14 / 3.17 V, resume 3.09 / 3.08 / 3.11 V (windows: 1.30-1.42, >= 1.15,
     3.05-3.30, >= 3.0). cmim from the divider top to each tap cancels the divider's own RC
     (about 2 us of lag otherwise), so the thresholds hardly depend on the ramp rate, and the taps
-    come back with VSTOR at once on PD release.
+    come back with VSTOR at once on PD release. These levels hold on storage ramps from 0 V and
+    through power-down. If storage falls fast below the reference's minimum supply with PD low,
+    RDY stays high, and PG, EN and CUT can read high far below 1.30 V. That case fails
+    (pg-brownout on signoff/pending).
   - PG and OV are SR latches on VSTOR. They follow the comparators only while ARM is high:
     ARM = RDY delayed by an IBP-starved discharge (0.2-0.4 us), so that the comparators, biased
     from the same start, have settled. So PG is held low from storage power-up until RDY has risen
