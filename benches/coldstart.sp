@@ -2,10 +2,15 @@ coldstart: whole harvester on transistors (schematic), cold start from 0 V into 
 * Row cold_start (scripts/post_start.tcl): t_start_us, the time after which PG stays high and the
 * direct path stays cut to the end of the run, the high side having pulsed; vstor_at_pg_v.
 * The run ends once storage has risen 55 mV past its level when PG and CUT rose (50 mV proves that the
-* converter charges it, design review R23; 5 mV more covers where PG is judged), else at 320 us:
-* ngspice's `stop` halts the transient when PG and CUT are high (storage past 1.2 V, so no power-up
-* glitch counts), the level is read there, and a second `stop` ends it. post_start.tcl fails the run,
-* so no figure, when PG never rises or storage ends less than 50 mV above that level.
+* converter charges it, design review R23; 5 mV more covers where PG is judged), else at 320 us.
+* One transient, one `stop`: a bench sample-and-hold (Bgo, Bsh, Bdd; behavioural, outside the
+* macro, reading its nodes and drawing nothing from them) holds storage's level from the instant PG
+* and CUT are high with storage past 1.2 V (so no power-up glitch counts), and dd is storage above
+* that level. (Halting at PG with `stop` and going on with `resume` failed in coldstart_pdopen at
+* slow_cold: "timestep too small" at the bias block's PNP after the resume, as in restart.) The
+* step is at most 10 ns: with 20 ns this deck failed Newton at tt just before PG rose (92.15 us,
+* reported at the PNP). post_start.tcl fails the run, so no figure, when PG never rises
+* or storage ends less than 50 mV above that level.
 * Every node starts at 0 V; the piezo starts at once. PD is held low through 1 kOhm by an unpowered
 * host (a source at 0 V).
 .include cells/harvester.spice
@@ -25,18 +30,21 @@ Cpg   pg    0     1p
 
 Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
 
+* Bench sample-and-hold: go latches to 1 V in about 1 ns once PG and CUT are past 0.65 V with storage
+* past 1.2 V, and never falls; vh tracks storage (1 ns) until then and holds after.
+Bgo   0     go    I = 1m * u(v(pg) - 0.65) * u(v(xdut.xcore.cut) - 0.65) * u(v(vstor) - 1.2) * u(1 - v(go))
+Cgo   go    0     1p
+Rgo   go    0     1T
+Bsh   0     vh    I = 1m * (v(vstor) - v(vh)) * u(0.5 - v(go))
+Csh   vh    0     1p
+Rsh   vh    0     1T
+Bdd   dd    0     V = (v(vstor) - v(vh)) * u(v(go) - 0.5)
+
 .control
 set num_threads=1
-save v(vstor) v(pg) v(xdut.xcore.cut) v(xdut.xcore.ghs) v(xdut.xcore.vrect)
-stop when v(pg) > 0.65 when v(xdut.xcore.cut) > 0.65 when v(vstor) > 1.2
-tran 5n 320u 0 20n uic
-* PG's rise: read storage and run on until it is 55 mV higher (or to 320 us)
-if time[length(time)-1] < 319.9e-6
-  let vstop = v(vstor)[length(time)-1] + 0.055
-  delete all
-  stop when v(vstor) > $&vstop
-  resume
-end
+save v(vstor) v(pg) v(xdut.xcore.cut) v(xdut.xcore.ghs) v(xdut.xcore.vrect) v(dd)
+stop when v(dd) > 0.055
+tran 5n 320u 0 10n uic
 let cut = v(xdut.xcore.cut)
 let ghs = v(xdut.xcore.ghs)
 let vrect = v(xdut.xcore.vrect)

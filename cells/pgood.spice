@@ -34,8 +34,9 @@ XPB Y B X VDD sg13_hv_pmos w=2u l=0.4u                ; series pull-up
 XNA Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u           ; parallel pull-down
 XNB Y B VSS VSS sg13_hv_nmos w=0.5u l=0.45u           ; parallel pull-down
 .ends pgood_nor2
-* comparator: OUT high when INP is above INN; 50 nA tail, 50 nA second stage (IBP diode is 4u/4u at 100 nA)
-.subckt pgood_cmp INP INN OUT NBP VDD VSS
+* comparator: OUT high when INP is above INN; 50 nA tail, 50 nA second stage (IBP diode is 4u/4u at 100 nA);
+* O2, the second stage's node, is a port so that pgood holds it in power-down
+.subckt pgood_cmp INP INN OUT O2 NBP VDD VSS
 XMT T NBP VSS VSS sg13_hv_nmos w=2u l=4u              ; tail 50 nA
 XM1 D1 INP T VSS sg13_hv_nmos w=4u l=2u               ; input pair: weak inversion; 8 um2 for matching (at 2 um2, with the loads at 1 um2, the OV stop spread 46 mV sigma: pgood_mm)
 XM2 D2 INN T VSS sg13_hv_nmos w=4u l=2u               ; input pair
@@ -48,7 +49,7 @@ XI O2 OUT VDD VSS pgood_inv                           ; restores the sense: OUT 
 
 .subckt pgood VSTOR VSS IBP VREF RDY PDH PG OV EN CUT
 XMbd IBP IBP VSS VSS sg13_hv_nmos w=4u l=4u           ; IBP receiver diode, 100 nA; tails are 2u/4u copies
-XIpdh PDH PDHB VSTOR VSS pgood_inv                    ; not PDH, for EN
+XIpdh PDH PDHB VSTOR VSS pgood_inv                    ; not PDH, for EN and the comparators' hold
 * ---- divider (segments of 25.7 kOhm: 40 + 118 | 2 + 144 | 96), cut at the top in PD ----
 XMcut T0 PDH VSTOR VSTOR sg13_hv_pmos w=2u l=0.4u     ; PD cut; a few kOhm against 10 MOhm
 XR1a T0 T1 VSS rppd w=0.5u l=50u b=39                 ; 40 segments shorted while PG is high: fall/rise = 360/400
@@ -63,8 +64,8 @@ XMho NPG OV T2 VSS sg13_hv_nmos w=1u l=0.45u          ; OV hysteresis switch (Vg
 * ---- comparators ----
 XRf VREF VRF VSS rppd w=0.5u l=100u b=1               ; 0.1 MOhm and ...
 XCf VRF VSS cap_cmim w=6u l=6u                        ; ... 55 fF (6 ns): comparator kick-back stays off the bias's VREF
-XCpg NPG VRF CPG IBP VSTOR VSS pgood_cmp              ; PG comparator
-XCov NOV VRF COV IBP VSTOR VSS pgood_cmp              ; OV comparator
+XCpg NPG VRF CPG O2PG IBP VSTOR VSS pgood_cmp         ; PG comparator
+XCov NOV VRF COV O2OV IBP VSTOR VSS pgood_cmp         ; OV comparator
 XIcpg CPG CPGB VSTOR VSS pgood_inv                    ; complement for the latch reset
 XIcov COV COVB VSTOR VSS pgood_inv                    ; complement for the latch reset
 * ---- ARM: RDY delayed by an IBP-starved discharge ----
@@ -109,4 +110,11 @@ XCu5 VSTOR ENN cap_cmim w=4u l=4u                     ; 24 fF
 XCu6 VSTOR CUTN cap_cmim w=4u l=4u                    ; 24 fF
 XCu7 EN VSS cap_cmim w=4u l=4u                        ; 24 fF
 XCu8 CUT VSS cap_cmim w=4u l=4u                       ; 24 fF
+* ---- power-down holds, placed last so that the devices above keep their mismatch draws. In PD bias
+* ---- stops IBP, which then decays only through the receiver diode, and nothing else defines the
+* ---- comparators' O2 (M5 off, M6 a decaying sink): left alone it drifts through the output
+* ---- inverter's threshold within milliseconds, which then conducts from storage to VSS (bench pdown).
+XMhib IBP PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u     ; PD: IBP at VSS, so the tails, the sinks M6 and the ARM discharge are off; minimum size: it holds against leakage only
+XMh2p O2PG PDHB VSTOR VSTOR sg13_hv_pmos w=0.5u l=0.4u ; PD (PDHB low): PG comparator's O2 at VSTOR, its output low; minimum size, off while running
+XMh2o O2OV PDHB VSTOR VSTOR sg13_hv_pmos w=0.5u l=0.4u ; PD: OV comparator's O2 at VSTOR, its output low; minimum size, off while running
 .ends pgood

@@ -135,6 +135,11 @@ the figures of the latest CI run; where a row here says "see the README", its fi
      - drv_ontime and drv_stress stress rows; ovp at every corner (ovp_zcs_stress, ovp_hs_stress, ovp_ls1_stress, ovp_ls2_stress, ovp_damper_stress, ovp_junction); pgood ov_stop
      - up to the OV stop: ZCS and upper LS2 3.338 / 3.329 / 3.329 V, damper 3.316 / 3.310 / 3.317 V, LS1 3.185 / 3.162 / 3.193 V, HS 2.640 / 2.543 / 2.619 V, LX2 against the substrate at most 3.80 V (CI run of dad0d3b)
      - ov_stop met; the pairs at 1.5 V with VRECT 2.41 V and at 3.0 V met; up to the OV stop ZCS, LS2 and the damper miss by 10-40 mV (pending), LS1, HS and the junction met
+   * - pd-drift
+     - Milliseconds into power-down pgood's comparator nodes drifted; the macro drew up to 178 uA at fast_hot.
+     - pdown: two sequences, 5 ms each
+     - 28.1 nA (signoff sim pdown, 2026-12-24)
+     - fixed: IBP and both comparators' O2 held in PD
    * - pg-brownout
      - After a fast storage brown-out with PD low, PG, EN and CUT read high far below 1.30 V.
      - none; no row binds below 1.5 V

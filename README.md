@@ -47,7 +47,7 @@ Rows of the specification (locked):
 | p_store | >= 90 uW (level: extracted) | 173.37 | 160.44 | 173.84 | harvest | met on the schematic; the whole core is not drawn yet |
 | cold_start | <= 300 us | 92.21 | 96.65 | 89.03 | coldstart | met |
 | wake | <= 5 us | 2.179 | 3.819 | 1.139 | wakeup | met (t_wake as defined below the table) |
-| pd_current | <= 100 nA at fast_hot | - | - | 25.08 | pdown | met |
+| pd_current | <= 100 nA at fast_hot, largest 100 us mean to 5 ms after PD | - | - | 28.11 | pdown | met |
 | ctrl_current | <= 12 uA at tt | 8.081 | - | - | ctrl | met |
 | model_match | <= 10 % at tt (level: model) | no value | - | - | model | the model is not built (pending) |
 | function_tt | >= 90 uW at tt | 173.37 | - | - | harvest | met |

@@ -535,6 +535,42 @@ Failures met while designing dpath, with cause and fix. Figures are schematic, b
   (`signoff sim signoff/harvester.toml pdown --corner fast_hot`). The starved line was then
   replaced (below), which leaves no bias-dependent node in drv.
 
+### pgood drew up to 178 uA milliseconds into power-down at fast_hot
+- Failed: the pdown bench averaged 50-100 us after PD raised with storage, where the macro drew
+  25 nA; held 5 ms, in 100 us windows, it drew 178,480 nA with PD high from power-up (worst window
+  3.05 ms after PD) and 89,518 nA with PD raised after a run (0.85 ms), nearly all in pgood
+  (`signoff sim signoff/harvester.toml pdown --corner fast_hot` with the 5 ms deck on the cells
+  before the fix).
+- Cause: in PD bias stops IBP, which then decays only through pgood's receiver diode. Each
+  comparator's second-stage node O2 sits between M5 (off: D2 near storage with the tail off) and M6
+  (gate on the decaying IBP): nothing holds it, so it drifts from storage towards VSS and passes
+  the threshold of the output inverter, which conducts from storage to VSS.
+- Fix: an nmos holds IBP at VSS and a pmos on PDHB holds each O2 at storage in PD, all three placed
+  last in pgood. The same deck reads 28.1 nA, the worst window 50 us after PD in the run sequence
+  (osc 4.0 nA there, falling; pstage's leakage 19.6 nA; pgood 0.81 nA, bias 0.35 nA). Run on with
+  every node saved (exploratory copies of the deck: 50 ms with PD from power-up, 20 ms with PD
+  raised after a run): every block's current is flat from 5 ms on (23.95 and 24.04 nA in all); the
+  nodes that still move after 1 ms are diode nodes (osc's PB, PCB and ND, IBO, pgood's mirror
+  diodes D1) and bias's kick clamp, settled by 20 ms, none of which drives a logic gate.
+- Not held: IBO. Held at VSS by an nmos on PDH in bias, it put wake at 5.019 us at slow_cold
+  (limit 5 us) and 1.778 us at fast_hot, against 3.819 and 1.14 us (`signoff sim ... wakeup`):
+  from 0 V rather than the 0.078 V at which osc's receiver diode leaves it, osc's bias line comes up
+  about 20 ns later, and the second gate pulse after release falls from 223 ns to 211 ns, under the
+  90 % of the steady 245 ns that t_wake counts (review R18). IBO is a diode node, and what it feeds
+  in osc (the feeders into the PMOS diodes PB and PCB) drives no logic gate; pd-ibo-hold on
+  signoff/pending.
+- Mismatch samples: a device added ahead of pgood's draws the samples of pgood_mm anew. With the
+  IBP hold in bias and O2's hold inside each comparator, sample 7's OV stop read 3.2526 V; with the
+  IBP hold last in bias and O2's holds last in pgood, 3.2608 V (limit 3.25 V). With all three holds
+  last in pgood the other devices keep their draws and pgood_mm reads as before (3.1222-3.2296 V). The OV stop's margin to 3.25 V under mismatch is thin
+  (ov-stop-margin on signoff/pending).
+- Bench: with the fix, coldstart_pdopen at slow_cold stopped with "timestep too small" at bias's
+  PNP after its `resume`, as restart once did (below), and coldstart at tt stopped the same way at
+  92.15 us, with storage at 1.381 V just before PG rises (92.21 us where the run passes), with the
+  `resume` or with restart's sample-and-hold, with steps of up to 20 ns. Both decks now run one transient with the sample-and-hold and steps of at most
+  10 ns: met at every corner with the same start times, 92.21 / 96.65 / 89.03 us (`signoff sim`,
+  2026-12-24); coldstart at tt took 96 s against 116 s with 5 ns.
+
 ### The starved delay line made the whole-circuit benches three times slower to simulate
 - Failed: each CLK edge ran down 24 stages of the delay line, each stage 10-50 time points at the
   small steps the solver needs (above); 20 us of harvest at tt took 283 s, against 174 s with

@@ -104,6 +104,12 @@ first-cut table of the architecture, the reason is given here and in doc/design-
 | drv | <= 5 uA with gate charge | gate charge of the three switches <= 3 pC a cycle at 2.0 V |
 | whole | <= 12 uA (row ctrl_current) | <= 100 nA in power-down at 3.0 V, 85 C, ff (row pd_current) |
 
+Power-down, bench pdown at fast_hot, storage 3.0 V (`signoff sim signoff/harvester.toml pdown
+--corner fast_hot`, 2026-12-24): the largest 100 us mean from 50 us to 5.05 ms after PD is 28.1 nA
+(PD raised after a run; 24.9 nA with PD high from power-up), in that window pstage 19.6 nA (the
+switches' off leakage), osc 4.0 (its bias lines relaxing; 0.9 nA in the power-up sequence), drv 1.7,
+dpath 0.9, pgood 0.8, bias 0.35, and 0.7 nA through the PD pin's pull-down.
+
 ## Block notes
 
 The design notes that head each block, moved here from the cell files so that each file begins
@@ -283,6 +289,10 @@ What it does
     ramp, so the level lies between BIAS's minimum supply and 1.5 V at each) it clears both latches. Case: PG high, PD high, storage leaks to 0.6 V (BIAS cannot run there):
     on PD release the detector clears PG, CUT falls and the direct path charges storage again.
     In PD it draws nothing (CUT is high through PDH anyway); in run (RDY high) it draws nothing.
+  - Power-down holds: in PD an NMOS holds IBP at VSS and a PMOS on PDHB holds each comparator's
+    second-stage node O2 at VSTOR (its output low). Bias stops IBP in PD, and O2, between a PMOS
+    that is off and a sink on the decaying IBP, would otherwise drift through the output inverter's
+    threshold within milliseconds, which then conducts from VSTOR to VSS.
   - EN = RDY and PG and not OV and not PDH (to osc and drv); CUT = PG or PDH (to dpath).
     Full swing on VSTOR. Small cmim on the output nodes make everything read low while VSTOR is
     too low for the logic to switch.
@@ -290,5 +300,5 @@ What it does
 Ports: VSTOR VSS IBP (100 nA in, into a diode here) VREF (in) RDY (in) PDH (in, active high)
        PG OV EN CUT (out, full swing)
 Budget: <= 0.5 uA at tt, 2.0 V (0.34 uA by bench pgood: divider 0.19, comparators 0.15);
-        divider and comparators off in PD.
+        divider and comparators off in PD (0.8 nA at 3.0 V, fast_hot, bench pdown).
 ```
