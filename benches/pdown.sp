@@ -17,7 +17,7 @@ pdown: whole harvester on transistors (schematic), power-down current from stora
 .include benches/parts/piezo.sp
 .include benches/parts/inductor.sp
 
-* PD's source: 0 V to pa at ta, to 3.0 V at tb (sequence up: following storage; run: an edge at tpd)
+* PD's source: 0 V to pa at ta, to 3.0 V at tb (up: following storage; run: 0 V to 25 us, then a 10 ns edge)
 .param ta=2.5u pa=1.5 tb=5u
 
 Vhold vhold 0     PWL(0 0 5u 3.0)

@@ -34,7 +34,7 @@ cells/ holds one subcircuit a file, and cells/harvester.spice joins them.
 Every figure below is **schematic**: of the core, rect and pstage are drawn (below, Layout), but the
 whole circuit still simulates the schematic with its wire-load estimates, and the real-number model
 is not built, so no figure is at the model level. The figures come from the CI run of 2026-12-24
-(`.ci/run` on a clean clone of commit dad0d3b: `signoff run` on signoff/harvester.toml, rect.toml
+(`.ci/run` on a clean clone of commit 38c9af4: `signoff run` on signoff/harvester.toml, rect.toml
 and pstage.toml, whole); "-" marks a corner that the row does not take. Misses stand on
 signoff/pending.
 
@@ -43,11 +43,11 @@ Rows of the specification (locked):
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
 | rin_20 | 3.5-7.0 kOhm, 8 mismatch samples a corner | 4.958-5.210 (nominal 5.099) | 4.364-4.605 (nominal 4.494) | 5.860-6.116 (nominal 6.004) | harvest | met, every sample |
-| rin_span | <= 10 % over storage 1.5-3.0 V | 8.03 | 6.203 | 10.413 (miss) | rin_span | missed at fast_hot (pending) |
+| rin_span | <= 10 % over storage 1.5-3.0 V | 8.026 | 6.191 | 10.413 (miss) | rin_span | missed at fast_hot (pending) |
 | p_store | >= 90 uW (level: extracted) | 173.37 | 160.44 | 173.84 | harvest | met on the schematic; the whole core is not drawn yet |
 | cold_start | <= 300 us | 92.21 | 96.65 | 89.03 | coldstart | met |
-| wake | <= 5 us | 2.179 | 3.819 | 1.139 | wakeup | met (t_wake as defined below the table) |
-| pd_current | <= 100 nA at fast_hot, largest 100 us mean to 5 ms after PD | - | - | 28.11 | pdown | met |
+| wake | <= 5 us | 2.18 | 3.819 | 1.14 | wakeup | met (t_wake as defined below the table) |
+| pd_current | <= 100 nA at fast_hot, largest 100 us mean to 5 ms after PD | - | - | 28.107 | pdown | met |
 | ctrl_current | <= 12 uA at tt | 8.081 | - | - | ctrl | met |
 | model_match | <= 10 % at tt (level: model) | no value | - | - | model | the model is not built (pending) |
 | function_tt | >= 90 uW at tt | 173.37 | - | - | harvest | met |
@@ -89,7 +89,7 @@ The project's own rows (design review findings and block budgets; unlocked; same
 | hs_off_3v0 | rin_span.hs_off_margin_v_3v0 | >= -0.1 V | -0.0382 | -0.0385 | -0.0376 | met |
 | harvest30_rin_2v0 | harvest30_2v0.rin_kohm | 1.54-3.08 kOhm | 2.822 | 3.078 | 3.038 | met (2 Ohm inside at slow_cold; review-R12) |
 | coldstart_pdopen | coldstart_pdopen.t_start_us | <= 300 us | 92.21 | 96.65 | 89.03 | met |
-| restart | restart.t_start_us | <= 300 us | 37.12 | 47.88 | 40.98 | met |
+| restart | restart.t_start_us | <= 300 us | 37.16 | 47.95 | 40.75 | met |
 | ovp | ovp.vstor_max_v | <= 3.3 V | 3.169 | 3.146 | 3.177 | met |
 | ovp_zcs_stress, ovp_ls2_stress | ovp.vmax_zcs_rev_v, vpair_ls2_v | <= 3.3 V | 3.338, 3.338 (miss) | 3.329, 3.329 (miss) | 3.329, 3.329 (miss) | missed (pending) |
 | ovp_damper_stress | ovp.vpair_damper_v | <= 3.3 V | 3.316 (miss) | 3.310 (miss) | 3.317 (miss) | missed (pending) |
@@ -176,21 +176,22 @@ cells), -0.02 % at slow_cold and +0.08 % at fast_hot, and coldstart reads the sa
 400 us deck at tt and fast_hot; at slow_cold the 400 us deck stalls at 123.5 us (review-R23,
 newton-slow_cold on pending; doc/design-notes.md, whole circuit). The event benches end shortly
 after their event and fail when it never comes. Run times in the CI run below (run folders' file
-times, eight or more runs side by side on eight cores): harvest's mismatch samples 13.5-14.5 min at
-tt, 12.2-12.8 min slow_cold, 16.3-17.6 min fast_hot; the nominal harvest runs 26-32 min, rin_span
-29-33 min a corner and harvest30_2v0 18-25 min, since those ran beside each other with rin_span's
-three processes a corner (up to fourteen ngspice processes on eight cores); ctrl 8.6 min; ovp
-5.3-7.0 min; restart 4.4-5.1 min; drv_en about 3 min; wakeup 2.5-2.7 min; osc 2.1-2.4 min;
-coldstart 1.7-2.0 min; coldstart_pdopen 0.9-1.4 min; drv_ontime 1.2-1.6 min; the other benches
-under 1 min. With the machine otherwise idle, the three corners of harvest side by side (`make
+times, eight or more runs side by side on eight cores): harvest's mismatch samples 18.8-21.1 min at
+tt, 14.7-15.6 min slow_cold, 20.9-22.3 min fast_hot; the nominal harvest runs 31-37 min, rin_span
+and harvest30_2v0 22-24 min a corner, since those ran beside each other with rin_span's three
+processes a corner; pdown 9.9 min; ctrl 9.5 min; ovp about 7 min; restart 4.8-5.3 min; drv_en
+3.8-4.8 min; wakeup 2.5-3.2 min; coldstart 2.3-2.9 min; osc about 2.7 min; coldstart_pdopen
+1.7-2.2 min; drv_ontime 1.9-2.4 min; the other benches about 1 min or less. The harvest decks ran
+30-50 % longer than in the CI run of dad0d3b the day before (harvest's samples 13.5-14.5 min at tt
+there). With the machine otherwise idle, the three corners of harvest side by side (`make
 harvest`'s deck, `signoff sim ... harvest --samples 0`, 2026-12-24, the cells before this release)
 took 12.6 min slow_cold, 14.4 min tt and 17.1 min fast_hot, over the 12 min that the architecture
 budgets for a harvest run alone and far from the 3 minutes of review R13 (review-R13 on pending).
 
-CI time: 88 min 21 s for `.ci/run` on a clean clone of dad0d3b (2026-12-24, empty HOME; 108 passed,
-0 failed; signoff's spec check 5,253 s, harvester SIGNOFF OPEN with 72 of 79 rows met and the seven
-misses on pending, rect and pstage SIGNOFF PASS; the planted fault caught), against the 100 min of
-the run-length budget and CI's limit of 120 min; the 30 min aim is far off. The whole sign-off,
+CI time: 116 min 49 s for `.ci/run` on a clean clone of 38c9af4 (2026-12-24, empty HOME; 108 passed,
+0 failed; signoff's spec check 6,638 s, harvester SIGNOFF OPEN with 72 of 79 rows met and the seven
+misses on pending, rect and pstage SIGNOFF PASS; the planted fault caught): over the 100 min of
+the run-length budget and 3 min inside CI's limit of 120 min; the 30 min aim is far off. The whole sign-off,
 rin_20's 24 samples, rin_span and the event rows at every corner included, runs in CI; nothing is
 left to a longer target but the sweeps and the crossings.
 
@@ -209,7 +210,7 @@ drv is not drawn (signoff/pending, layout); the core's 0.05 mm2 budget has 37,80
 ## Commands
 
     make harvest    # the main bench (harvest) at the typical corner, on transistors (about 15 min)
-    make test       # the scripts' tests, then `signoff run` on each configuration in signoff/ (88 min in the CI run of 2026-12-24)
+    make test       # the scripts' tests, then `signoff run` on each configuration in signoff/ (117 min in the CI run of 2026-12-24)
 
 `make layout` draws the drawn blocks (layout/core.py in KLayout, from the kit's PCells) into
 build/gds/ and writes their extracted netlists into build/extracted/; `make signoff` and so
