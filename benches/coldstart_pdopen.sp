@@ -5,7 +5,7 @@ coldstart_pdopen: whole harvester on transistors (schematic), cold start with th
 * vstor_at_pg_v.
 * The run ends once storage has risen 55 mV past its level when PG and CUT rose (50 mV proves that the
 * converter charges it, design review R23; 5 mV more covers where PG is judged), else at 320 us.
-* One transient, one `stop`: a bench sample-and-hold (Bgo, Bsh, Bdd; behavioural, outside the
+* One transient, one `stop`: a bench sample-and-hold (parts/pg_hold.sp; behavioural, outside the
 * macro, reading its nodes and drawing nothing from them) holds storage's level from the instant PG
 * and CUT are high with storage past 1.2 V (so no power-up glitch counts), and dd is storage above
 * that level. (Halting at PG with `stop` and going on with `resume` failed at slow_cold: "timestep
@@ -30,15 +30,10 @@ Cpg   pg    0     1p
 
 Xdut  pzp pzn lx1 lx2 vstor 0 pd duty pg harvester
 
-* Bench sample-and-hold: go latches to 1 V in about 1 ns once PG and CUT are past 0.65 V with storage
-* past 1.2 V, and never falls; vh tracks storage (1 ns) until then and holds after.
-Bgo   0     go    I = 1m * u(v(pg) - 0.65) * u(v(xdut.xcore.cut) - 0.65) * u(v(vstor) - 1.2) * u(1 - v(go))
-Cgo   go    0     1p
-Rgo   go    0     1T
-Bsh   0     vh    I = 1m * (v(vstor) - v(vh)) * u(0.5 - v(go))
-Csh   vh    0     1p
-Rsh   vh    0     1T
-Bdd   dd    0     V = (v(vstor) - v(vh)) * u(v(go) - 0.5)
+* Bench sample-and-hold of storage at PG's rise (benches/parts/pg_hold.sp): dd is storage above its
+* level when PG and CUT rose.
+.include benches/parts/pg_hold.sp
+Xpgh  pg    xdut.xcore.cut vstor dd pg_hold
 
 .control
 set num_threads=1

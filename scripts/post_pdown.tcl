@@ -13,7 +13,9 @@
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
-# Running trapezoid integral of y over t, a value a sample.
+# Running trapezoid integral of y over t, a value a sample: each window's mean is then a difference
+# of two interpolated values, where measure::mean would integrate the whole vector again for each of
+# the 99 windows (36,000 points in the run sequence).
 proc cumulative {t y} {
     set out [list 0.0]
     set sum 0.0
@@ -27,7 +29,7 @@ proc cumulative {t y} {
 
 proc window_mean {t c t0 t1} {
     lassign [measure::check_window $t $t0 $t1] a b
-    return [expr {([measure::at $t $c $b] - [measure::at $t $c $a]) / ($t1 - $t0)}]
+    return [expr {([measure::at $t $c $b] - [measure::at $t $c $a]) / ($b - $a)}]
 }
 
 proc sequence {name path} {
